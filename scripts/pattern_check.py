@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+# ============================================================================
+# pattern_check.py  Bit compare and timing of the macro pattern bench
+# ============================================================================
+"""Read the waveforms that benches/pattern.sp wrote and print its figures as name = value.
+
+Usage: pattern_check.py [WAVEFORM] [--sequence pattern|supply]. WAVEFORM defaults to $SIGNOFF_DIR/pattern.txt.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rawhide_pattern as seq  # noqa: E402
+
+# Controller clock-to-enable, not simulated through the cosimulated controller, so it is added to every access
+CONTROLLER_RESERVE_NS = 0.5
+SAMPLE_BEFORE_EDGE_NS = 0.3
+HIGH_FRACTION = 0.8
+LOW_FRACTION = 0.2
+
+
+class WaveformError(Exception):
+    pass
+
+
+def load(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, keyed by lower-case node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise WaveformError(f"{path}: unreadable number ({error})") from None
+    if not header or data.size == 0:
+        raise WaveformError(f"{path}: empty waveform file")
+    if data.shape[1] != len(header):
+        raise WaveformError(f"{path}: {len(header)} names but {data.shape[1]} columns")
+    names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
+    columns = dict(zip(names, data.T))
+    if np.any(np.diff(columns[names[0]]) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    columns["time"] = columns.pop(names[0])
+    return columns
+
+
+def need(columns, name):
+    if name not in columns:
+        raise WaveformError(f"the waveform has no column {name}")
+    return columns[name]
+
+
+def crossing(time, wave, level, start, rising, stop=np.inf):
+    """First time in [start, stop) at which wave crosses level in the given direction, or None."""
+    inside = np.nonzero((time >= start) & (time < stop))[0]
+    if len(inside) < 2:
+        return None
+    above = wave[inside] > level
+    steps = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if not len(steps):
+        return None
+    first, second = inside[steps[0]], inside[steps[0] + 1]
+    fraction = (level - wave[first]) / (wave[second] - wave[first])
+    return float(time[first] + fraction * (time[second] - time[first]))
+
+
+def value_at(time, wave, when):
+    return float(np.interp(when, time, wave))
+
+
+def analyse(columns, cycles, vdd):
+    """Every figure of the bench from the waveforms and the cycle list. Times in seconds, figures in ns and mV."""
+    time = columns["time"]
+    clock = need(columns, "clk")
+    rows = seq.WORDS
+    lines = {kind: [need(columns, f"xcore.{kind}{row}") for row in range(rows)] for kind in ("wl", "wwl")}
+    precharge_n = need(columns, "xcore.pch_n")
+    outputs = [need(columns, f"q{bit}") for bit in range(seq.BITS)]
+    if time[-1] < seq.rise_ns(len(cycles)) * 1e-9 - SAMPLE_BEFORE_EDGE_NS * 1e-9:
+        raise WaveformError(f"the waveform ends at {time[-1] * 1e9:.1f} ns, before the last check")
+
+    rises = []
+    for index in range(len(cycles) + 1):
+        nominal = seq.rise_ns(index) * 1e-9
+        edge = crossing(time, clock, vdd / 2, nominal - 1e-9, True, nominal + 1e-9)
+        if edge is None and index < len(cycles):
+            raise WaveformError(f"no CLK rise near {nominal * 1e9:.1f} ns")
+        rises.append(edge if edge is not None else nominal)
+
+    figures = {"bit_errors": 0, "bits_compared": 0}
+    accesses, dips, peaks, gaps, missing = [], [0.0], [0.0], [], 0
+    held = None
+    for index, cycle in enumerate(cycles):
+        start, stop = rises[index], rises[index + 1]
+        window = (time >= start) & (time < stop)
+
+        # Unselected word lines over the whole cycle
+        for kind in ("wl", "wwl"):
+            for row in range(rows):
+                selected = cycle.op != "idle" and row == cycle.address and (kind == "wl" or cycle.op == "write")
+                if not selected:
+                    peaks.append(float(lines[kind][row][window].max()))
+
+        # Far-end WWL low before precharge-on, every write
+        if cycle.op == "write":
+            wwl_low = crossing(time, lines["wwl"][cycle.address], 0.1 * vdd, start, False, stop)
+            precharge_on = crossing(time, precharge_n, 0.9 * vdd, start, False, stop)
+            if wwl_low is None or precharge_on is None:
+                raise WaveformError(f"write at {start * 1e9:.1f} ns: WWL{cycle.address} or PCH_N never fell")
+            gaps.append(precharge_on - wwl_low)
+
+        # Q compare just before the next edge; a read sets the expectation, an idle cycle re-checks it
+        if cycle.op == "read" or cycle.op == "idle" and held is not None:
+            expected = cycle.data if cycle.op == "read" else held
+            sample = stop - SAMPLE_BEFORE_EDGE_NS * 1e-9
+            last = start
+            for bit in range(seq.BITS):
+                want = expected >> bit & 1
+                level = value_at(time, outputs[bit], sample)
+                right = level > HIGH_FRACTION * vdd if want else level < LOW_FRACTION * vdd
+                figures["bits_compared"] += 1
+                figures["bit_errors"] += not right
+                if cycle.op != "read":
+                    continue
+                before = value_at(time, outputs[bit], start)
+                if (before > vdd / 2) != bool(want):
+                    edge = crossing(time, outputs[bit], vdd / 2, start, bool(want), stop)
+                    if edge is None:
+                        missing += 1
+                    else:
+                        last = max(last, edge)
+                else:
+                    rail = vdd if want else 0.0
+                    dips.append(float(np.abs(outputs[bit][window] - rail).max()))
+            if cycle.op == "read" and last > start:
+                accesses.append(last - start)
+            held = expected
+
+    figures["unselected_peak_mv"] = max(peaks) * 1e3
+    figures["kept_q_dip_mv"] = max(dips) * 1e3
+    if gaps:
+        figures["wwl_to_precharge_ns"] = min(gaps) * 1e9
+    if accesses and not missing:
+        figures["clk_to_q_ns"] = max(accesses) * 1e9
+        figures["access_ns"] = figures["clk_to_q_ns"] + CONTROLLER_RESERVE_NS
+    figures["missing_transitions"] = missing
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveform", nargs="?")
+    parser.add_argument("--sequence", choices=("pattern", "supply"), default="pattern")
+    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    path = args.waveform or (folder and Path(folder, "pattern.txt"))
+    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    try:
+        if not path:
+            raise WaveformError("no waveform given and SIGNOFF_DIR is not set")
+        if vdd is None:
+            raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
+        cycles = seq.pattern_sequence() if args.sequence == "pattern" else seq.supply_sequence()
+        figures = analyse(load(path), cycles, float(vdd))
+    except WaveformError as error:
+        print(f"pattern_check: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if "access_ns" not in figures:
+        print(f"pattern_check: access_ns not given, {figures['missing_transitions']} expected Q transitions never came",
+              file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,186 @@
+# ============================================================================
+# test_pattern_check.py  Known-answer tests of the pattern bench measurement
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import pattern_check as check  # noqa: E402
+import rawhide_pattern as seq  # noqa: E402
+
+VDD = 1.2
+STEP_NS = 0.05
+
+
+def ramp(time, start_ns, level_before, level_after, edge_ns=0.1):
+    """A wave that moves linearly from one level to another starting at start_ns."""
+    share = np.clip((time * 1e9 - start_ns) / edge_ns, 0.0, 1.0)
+    return level_before + (level_after - level_before) * share
+
+
+def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=None):
+    """Ideal macro waveforms for a cycle list. q_delay_ns is a number or a list, one entry a read."""
+    stop = seq.rise_ns(len(cycles)) + 1.0
+    time = np.arange(0.0, stop, STEP_NS) * 1e-9
+    columns = {"time": time}
+    columns["clk"] = np.zeros_like(time)
+    for index in range(len(cycles) + 1):
+        rise = seq.rise_ns(index)
+        columns["clk"] = np.maximum(columns["clk"], ramp(time, rise, 0, VDD) - ramp(time, rise + 12.5, 0, VDD))
+    columns["clk"] = np.clip(columns["clk"], 0.0, VDD)
+
+    word_lines = {f"xcore.{kind}{row}": np.zeros_like(time) for kind in ("wl", "wwl") for row in range(seq.WORDS)}
+    precharge_n = np.zeros_like(time)   # PCH_N is high while precharge is off
+    q = [np.zeros_like(time) for _ in range(seq.BITS)]
+    delays = iter(q_delay_ns if isinstance(q_delay_ns, (list, tuple)) else [q_delay_ns] * len(cycles))
+    held = 0
+    for index, cycle in enumerate(cycles):
+        rise = seq.rise_ns(index)
+        if cycle.op == "idle":
+            continue
+        pulse = ramp(time, rise + 1.5, 0, VDD) - ramp(time, rise + 13.0, 0, VDD)
+        word_lines[f"xcore.wl{cycle.address}"] += pulse
+        if cycle.op == "write":
+            word_lines[f"xcore.wwl{cycle.address}"] += pulse
+        precharge_n += ramp(time, rise + 0.3, 0, VDD) - ramp(time, rise + 13.1 + precharge_after_wwl_ns, 0, VDD)
+        if cycle.op == "read":
+            when = rise + next(delays)
+            for bit in range(seq.BITS):
+                before, after = held >> bit & 1, cycle.data >> bit & 1
+                if (index, bit) in flips:
+                    after ^= 1
+                q[bit] += ramp(time, when, before * VDD, after * VDD) - before * VDD * (time >= 0)
+            held = cycle.data
+    columns.update(word_lines)
+    columns["xcore.pch_n"] = precharge_n
+    for bit in range(seq.BITS):
+        columns[f"q{bit}"] = q[bit]
+    if dip is not None:
+        index, bit, depth = dip
+        rise = seq.rise_ns(index)
+        bump = ramp(time, rise + 2.0, 0, depth, 0.2) - ramp(time, rise + 2.4, 0, depth, 0.2)
+        columns[f"q{bit}"] = columns[f"q{bit}"] - bump
+    return columns
+
+
+def short_sequence():
+    return [seq.Cycle("idle"),
+            seq.Cycle("write", 2, 0x1234), seq.Cycle("write", 5, 0xF0F0),
+            seq.Cycle("read", 2, 0x1234), seq.Cycle("read", 5, 0xF0F0), seq.Cycle("idle")]
+
+
+def write_file(path, columns):
+    names = ["time"] + [name for name in columns if name != "time"]
+    header = " ".join(names[:1] + [f"v({name})" for name in names[1:]])
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=header, comments="")
+
+
+# Known answers
+def test_clean_pattern_known_access():
+    cycles = short_sequence()
+    figures = check.analyse(synthetic(cycles, q_delay_ns=3.0), cycles, VDD)
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] == 3 * seq.BITS
+    assert figures["clk_to_q_ns"] == pytest.approx(3.05, abs=0.06)
+    assert figures["access_ns"] == pytest.approx(figures["clk_to_q_ns"] + 0.5)
+    assert figures["wwl_to_precharge_ns"] == pytest.approx(0.4, abs=0.06)
+    assert figures["unselected_peak_mv"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_whole_pattern_compares_every_read_bit():
+    cycles = seq.pattern_sequence()
+    figures = check.analyse(synthetic(cycles), cycles, VDD)
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    assert reads * seq.BITS == 768
+    assert figures["bits_compared"] == 768 + seq.BITS
+    assert figures["bit_errors"] == 0
+
+
+def test_slowest_read_is_picked_in_either_order():
+    cycles = short_sequence()
+    early = check.analyse(synthetic(cycles, q_delay_ns=[2.0, 4.0]), cycles, VDD)
+    late = check.analyse(synthetic(cycles, q_delay_ns=[4.0, 2.0]), cycles, VDD)
+    assert early["clk_to_q_ns"] == pytest.approx(4.05, abs=0.06)
+    assert late["clk_to_q_ns"] == pytest.approx(4.05, abs=0.06)
+
+
+def test_wrong_bit_is_counted():
+    cycles = short_sequence()
+    figures = check.analyse(synthetic(cycles, flips={(4, 7)}), cycles, VDD)
+    # the flipped bit is wrong in the read and again in the idle re-check
+    assert figures["bit_errors"] == 2
+
+
+def test_precharge_before_word_line_gives_negative_gap():
+    cycles = short_sequence()
+    figures = check.analyse(synthetic(cycles, precharge_after_wwl_ns=-0.6), cycles, VDD)
+    assert figures["wwl_to_precharge_ns"] < 0
+
+
+def test_unselected_pulse_and_kept_bit_dip():
+    cycles = short_sequence()
+    columns = synthetic(cycles, dip=(4, 0, 0.3))
+    columns["xcore.wwl9"] = columns["xcore.wwl9"] + ramp(columns["time"], 60.0, 0, 0.2) \
+        - ramp(columns["time"], 61.0, 0, 0.2)
+    figures = check.analyse(columns, cycles, VDD)
+    assert figures["unselected_peak_mv"] == pytest.approx(200.0, abs=1.0)
+    assert figures["kept_q_dip_mv"] == pytest.approx(300.0, abs=1.0)
+
+
+def test_missing_transition_withholds_access():
+    cycles = short_sequence()
+    columns = synthetic(cycles)
+    columns["q4"] = np.zeros_like(columns["time"])   # bit 4 of 0x1234 should rise and never does
+    figures = check.analyse(columns, cycles, VDD)
+    assert figures["missing_transitions"] >= 1
+    assert "access_ns" not in figures
+    assert figures["bit_errors"] >= 1
+
+
+# Inputs
+def test_file_round_trip(tmp_path):
+    cycles = seq.pattern_sequence()
+    path = tmp_path / "pattern.txt"
+    write_file(path, synthetic(cycles))
+    assert check.main([str(path), "--vdd", str(VDD)]) == 0
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert check.main([str(tmp_path / "absent.txt"), "--vdd", "1.2"]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "pattern.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 zz\n")
+    assert check.main([str(path), "--vdd", "1.2"]) == 1
+    assert "unreadable" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    cycles = seq.pattern_sequence()
+    columns = synthetic(cycles)
+    del columns["xcore.pch_n"]
+    path = tmp_path / "pattern.txt"
+    write_file(path, columns)
+    assert check.main([str(path), "--vdd", "1.2"]) == 1
+    assert "no column xcore.pch_n" in capsys.readouterr().err
+
+
+def test_short_file_fails(tmp_path, capsys):
+    cycles = seq.pattern_sequence()
+    columns = synthetic(cycles)
+    cut = columns["time"] < 1000e-9
+    path = tmp_path / "pattern.txt"
+    write_file(path, {name: wave[cut] for name, wave in columns.items()})
+    assert check.main([str(path), "--vdd", "1.2"]) == 1
+    assert "before the last check" in capsys.readouterr().err
+
+
+def test_no_supply_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert check.main([str(tmp_path / "pattern.txt")]) == 1
+    assert "no supply" in capsys.readouterr().err
