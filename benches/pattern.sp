@@ -1,0 +1,25 @@
+* pattern  Checkerboard, inverse and address-in-data at 40 MHz
+* ============================================================================
+* pattern.sp  Whole-macro write and read pattern at 40 MHz
+* ============================================================================
+.include $ROOT/benches/common/controller.sp
+.include $ROOT/cells/rawhide_core.sp
+.include $ROOT/benches/common/macro_bench.sp
+.include $ROOT/tests/cases/pattern_stimulus.sp
+
+.options method=gear klu
+
+* The print step also caps the internal step, so it is kept at 0.5 ns to let the
+* solver stride through the quiet part of each cycle.
+
+* 100 cycles, to the rising edge after the last
+.tran 0.5n 2505n
+
+.control
+set num_threads=1
+run
+set wr_vecnames
+set wr_singlescale
+wrdata pattern.txt all
+.endc
+.end
