@@ -1,0 +1,128 @@
+=====================================
+rawhide-store design review findings
+=====================================
+
+1 Scope
+=======
+
+The plan of the macro was read against the specification before design work started, looking for cases that
+break it at the worst corner with real loads. A second reading of the plan and the specification added three
+cases (C1 to C3). Each finding below names its failing case, its severity, the fix taken into the design and the
+bench or run that covers it. Severity is serious (a wrong bit or a broken row), moderate (a hole in the checks
+that could hide a serious fault) or minor.
+
+2 Findings
+==========
+
+The table below lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Write of 1 over 0 at ss, 0.9 V, -40 C. Precharge and equalize turned on at a fixed time after the
+       enable fell, while the far end of WWL was still high, so the written cell was read through its
+       access device like a 6T cell.
+     - serious
+     - Precharge-on and the release of the write drivers wait for a replica far-end word line in the sense
+       timer to fall below 10 % of VDD (RWL_LOW). The enable delay acts on the rising edge only.
+     - pattern: ``wwl_to_precharge_ns``, the smallest gap over all writes
+   * - R2
+     - Read of row 4, then write of row 5. The enable reached the row gates before the predecoded address
+       had settled, so row 4 got a runt WWL pulse while the drivers carried row 5's data.
+     - serious
+     - The enable delay copies the address path (buffer, predecoder, predecode wire with eight NAND3 loads)
+       and adds two stages.
+     - pattern: ``unselected_peak_mv``, every unselected WL and WWL
+   * - R3
+     - Write margin at ss and sf, -40 C, 0.9 V. AX conducts into the 1 node only below VDD less its
+       threshold, and a minimum AX has about 28 mV of threshold sigma, so mean less 4 sigma of a minimum cell
+       falls far under 100 mV.
+     - serious
+     - AX is sized against P at ss and sf, -40 C, before anything else, and both write paths are in the
+       write_margin bench. The limit is kept. A longer P (0.30 um) and AX (0.20 um) give 279 mV at sf
+       (schematic, CI run), so the predicted ceiling did not hold: the second write path adds margin.
+     - write_margin rows at every corner
+   * - R4
+     - Leakage at ff, 85 C, 0.7 V with precharge on. A cell leaks about 1.4 nA through P, AX and NF of its 0
+       side, so a widened AX takes the array over 500 nA.
+     - serious
+     - Retention input RET turns precharge off and lets the bitlines float toward VSS, which removes the AX
+       and NF paths of the 0 side. The first cycle after RET falls precharges.
+     - leakage row, bench run with precharge off
+   * - R5
+     - Asynchronous reset after an odd number of writes clears the toggle pair with unequal delays, and the
+       XOR makes runt enables that can disturb a stored word.
+     - moderate
+     - A ready flop, cleared at once by RST_N, gates every enable. The toggle pairs clear synchronously and
+       ready returns two cycles after RST_N rises.
+     - controller bench reset test (not built yet, listed pending)
+   * - R6
+     - Sense margin at sf, -40 C, 0.9 V. No row measures the split at SAE against the sense amplifier
+       offset, so a timer that fires too early passes every row.
+     - moderate
+     - A project bench holds mean less 4 sigma of split less offset to 50 mV at ss, sf and fs.
+     - sense_margin (not built yet, listed pending)
+   * - R7
+     - Read at ss, 0.9 V, 85 C. Near the zero-temperature-coefficient point the slow corner can be slower hot,
+       and no corner of the table is slow and hot.
+     - moderate
+     - A project bench runs one read at ss at -40 C and 85 C against 8 ns.
+     - read_timing (not built yet, listed pending)
+   * - R8
+     - Read at ss, -40 C, 0.9 V. Both StrongARM outputs dip to about 0.3 V before regenerating, below a NAND2
+       trip point, so a kept bit glitches on Q.
+     - minor
+     - The SR latch takes the outputs through low-trip inverters. Access is timed on expected transitions.
+     - pattern: ``kept_q_dip_mv``
+   * - R9
+     - Read of a 0. With P off no current flows in N1, so the 0 node sits at the NF to N2 divider and carries
+       the whole read disturbance. Upsizing NF for read current lowers read SNM.
+     - minor
+     - NF against N2 is sized on the read SNM bench.
+     - read_snm rows
+   * - R10
+     - The cosimulated controller has no flip-flop delay, so the access time leaves out clock to output.
+     - minor
+     - 0.5 ns is added to every access time (see C2). The synthesized controller is to be measured as kit
+       cells.
+     - pattern: ``access_ns``; model_check and datasheet (not built yet)
+   * - R11
+     - The row driver had 1 ns in the block table and 0.7 ns in the access split.
+     - minor
+     - The split gives 1 ns to the row driver, taken from the split and timer margin.
+     - pattern: ``access_ns``
+   * - R12
+     - A planted slip inside a block moves the model and the transistors together, so model_check does not
+       catch it.
+     - note
+     - The fault that must move a model figure is placed where the block simulations and the assembled macro
+       differ, such as a top-level connection.
+     - faults (not built yet, listed pending)
+   * - C1
+     - RET rises in the high phase of a write that was sampled with RET low. The enables fall at once, WWL
+       never rises or gives a runt pulse, and the word keeps old or mixed data through retention.
+     - serious
+     - RET blocks new accesses at once but ends a running access only at its CLK fall. CLK must stop low in
+       retention.
+     - controller block bench (benches/blocks/controller_tb.sp); controller bench case (not built yet)
+   * - C2
+     - The read access row counts from the clock edge, but the cosimulated controller has no clock-to-enable
+       delay, so a macro 0.3 ns over 8 ns could pass.
+     - serious
+     - ``access_ns`` adds 0.5 ns of controller clock to enable to the simulated clock to Q before it is judged,
+       until the synthesized controller is measured at the same corner.
+     - pattern: ``access_ns`` and ``clk_to_q_ns``; tests/test_pattern_check.py
+   * - C3
+     - A NAND2 SR latch after the low-trip inverters sees 0 on both inputs whenever SAE is low, so Q is lost at
+       every CLK fall, and a compare in the high phase would not notice.
+     - serious
+     - The latch is NOR2 after the inverters, so both inputs low holds. The pattern bench compares Q 0.3 ns
+       before the next CLK rise, and again after an idle cycle.
+     - pattern: ``bit_errors``; sr_latch block bench

@@ -1,0 +1,103 @@
+# rawhide-store
+
+rawhide-store is a 256-bit synchronous SRAM macro, 16 words of 16 bits, for IHP SG13G2 with sg13_lv MOS
+only. It is built on the ten-transistor ST-2 Schmitt-trigger bitcell, whose feedback devices raise the read
+trip point and whose separate write word line (WWL) is asserted only in a write. The macro reads and writes at
+0.9 V to 1.32 V and 40 MHz from -40 C to 85 C, and keeps its data at 0.7 V in retention. It is meant as the
+scratchpad and retention RAM of a microcontroller that lowers its core supply in sleep.
+
+## 1 Block diagram
+
+The macro is a cycle controller in SystemVerilog, cosimulated in ngspice through d_cosim and Verilator, and a
+transistor core (rawhide_core). One row is one word, so there is no column multiplexer.
+
+```
+ CLK RST_N RET RD WR A[3:0] D[15:0]
+   |
+ rawhide_ctrl (SystemVerilog, d_cosim, kit buffers) --PCH WLE WWLE WDE SNE A D-->
+   |
+   +--> pch_driver ---- PCH_N ----> precharge row (16 x precharge)
+   +--> row_decoder --- WL[15:0], WWL[15:0] --> sram_array (16 x 16 st2_cell)
+   +--> wde_driver ---- WDE, WDE_N --> 16 x write_driver --> BL/BR[15:0]
+   +--> sense_timer --- SAE --> 16 x sense_amp --> 16 x sr_latch --> Q[15:0]
+             \--------- RWL_LOW (replica word line low) --> pch_driver, wde_driver
+```
+
+## 2 Results
+
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
+models. The run that made them is `.ci/run` on a fresh clone of the repository, which runs
+`signoff run signoff/rawhide.toml` whole. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V,
+-40 C), ff (1.32 V, 85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4 sigma
+of 100 fixed-seed mismatch samples.
+
+The main function, the pattern test, is given in the table below.
+
+| figure | condition | result | limit | source |
+|---|---|---|---|---|
+| bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | schematic |
+| bit errors (stretch) | tt, 0.8 V | 0 | 0 | schematic |
+| read access, CLK to Q plus 0.5 ns for the controller | tt, 1.2 V | 1.99 ns | none | schematic |
+| read access | ss / sf / fs, 0.9 V | 4.78 / 3.65 / 3.34 ns | 8 ns | schematic |
+| read access | tt / ff, 0.9 V | 3.42 / 2.66 ns | 8 ns | schematic |
+| smallest gap, far-end WWL below 10 % to precharge on | worst, ff 1.32 V | 0.27 ns | above 0 | schematic |
+| highest unselected WL or WWL | worst, ff 1.32 V | 23 mV | below 10 % of VDD | schematic |
+| largest dip of a kept Q bit | worst, ff 1.32 V | 0.6 mV | none | schematic |
+
+The other rows of the specification are given in the table below.
+
+| figure | condition | result | limit | source |
+|---|---|---|---|---|
+| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 60.6 uA | 150 uA | schematic |
+| leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 229 nA | 500 nA | schematic |
+| leakage of array and precharge row, precharge off | tt, 0.7 V | 2.1 nA | none | schematic (1) |
+| read SNM, mean less 4 sigma | 0.9 V, tt / worst (sf) | 223 / 201 mV | 50 mV | schematic |
+| read SNM (stretch), mean less 4 sigma | 0.8 V, tt / worst (sf) | 190 / 168 mV | 26 mV | schematic |
+| hold SNM, mean less 4 sigma | 0.7 V, tt / worst (sf) | 282 / 244 mV | 50 mV | schematic |
+| write margin, mean less 4 sigma | 0.9 V, tt / worst (sf) | 367 / 279 mV | 100 mV | schematic |
+| model access against transistors | tt | not built | 15 % | listed in signoff/pending |
+| controller bench and flow | | not built | | listed in signoff/pending |
+
+(1) From `signoff sim signoff/rawhide.toml leakage --corner tt --at vdd=0.7`, not a row of the specification.
+
+The verdict of that run is SIGNOFF OPEN: every row that is built is met, and the model and the controller's
+bench and flow are not built yet. signoff/pending lists them with every other part that is still missing
+(layout and extraction, planted faults, datasheet, porting note, and the project's sense-margin and
+read-timing benches).
+
+## 3 Use
+
+A fresh machine needs the tools named in section 4. The main job, the pattern test of the whole macro at the
+typical corner (1.2 V, 27 C, 40 MHz), is run by
+
+    make pattern
+
+and the tests, the Python tests followed by the whole sign-off, by
+
+    make check
+
+`make check` ends in the verdict of `signoff run signoff/rawhide.toml`. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
+and reason.
+
+## 4 Tools
+
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the
+specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, GNU make, a C++ compiler and
+Python 3 with numpy, scipy and pytest (requirements.txt). `.ci/run` installs what is missing and runs
+`make check`.
+
+## 5 Layout of the repository
+
+The table below lists the folders.
+
+| folder | content |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block; sram_array.sp and rawhide_core.sp are typed out by scripts/gen_netlists.py |
+| rtl/ | the controller and its d_cosim wrapper |
+| benches/ | the ngspice decks that the rows name; benches/blocks/ holds block benches used while sizing |
+| scripts/ | the kit tables, netlist and stimulus generators and the measurements |
+| tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps (generated) |
+| tests/ | pytest tests of the measurements; tests/cases/ holds inputs written for the project |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review findings and design notes |
