@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff pattern clean
+.PHONY: all tables netlists stimulus check test signoff pattern block clean
 
 all: tables netlists stimulus cosim
 
@@ -32,6 +32,12 @@ check: test signoff
 
 pattern: netlists stimulus cosim
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
+
+# One block bench at one corner, while sizing: make block BENCH=sr_latch_tb CORNER=ss
+BENCH  ?= controller_tb
+CORNER ?= tt
+block: netlists cosim
+	$(SIGNOFF) sim signoff/blocks.toml $(BENCH) --corner $(CORNER) -j 1 --out build/blocks/$(BENCH)_$(CORNER)
 
 clean:
 	rm -rf build

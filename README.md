@@ -80,6 +80,9 @@ and the tests, the Python tests followed by the whole sign-off, by
 signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
 and reason.
 
+A block bench of benches/blocks/ runs alone at one corner with `make block BENCH=name CORNER=corner`
+(signoff/blocks.toml lists them); it prints figures for the design notes and judges no row.
+
 ## 4 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
