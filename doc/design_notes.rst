@@ -144,5 +144,5 @@ and set the wall time, so CI takes about as long as the slowest pattern run plus
 The run of 2026-12-25 (``.ci/run`` on a fresh clone of commit 6009f1e, empty HOME, same design) took 3,030 s,
 50.5 minutes. Its eight pattern runs shared the eight cores with the 2,000 SNM and write-margin samples and
 ended 43 to 47 minutes after the start, and supply_current found no free core until then and took 6 minutes
-after them. Beside the cuts above, starting supply_current with the pattern runs would save those 6 minutes;
-the order is signoff's, so it is not open to the project.
+after them. Starting supply_current with the pattern runs would save those 6 minutes, but the order is set
+by signoff and is not open to the project.
