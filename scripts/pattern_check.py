@@ -168,8 +168,12 @@ def main(argv=None):
             raise WaveformError("no waveform given and SIGNOFF_DIR is not set")
         if vdd is None:
             raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
+        try:
+            vdd = float(vdd)
+        except ValueError:
+            raise WaveformError(f"supply {vdd!r} is not a number") from None
         cycles = seq.pattern_sequence() if args.sequence == "pattern" else seq.supply_sequence()
-        figures = analyse(load(path), cycles, float(vdd))
+        figures = analyse(load(path), cycles, vdd)
     except WaveformError as error:
         print(f"pattern_check: {error}", file=sys.stderr)
         return 1

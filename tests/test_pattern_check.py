@@ -184,3 +184,9 @@ def test_no_supply_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert check.main([str(tmp_path / "pattern.txt")]) == 1
     assert "no supply" in capsys.readouterr().err
+
+
+def test_garbled_supply_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    assert check.main([str(tmp_path / "pattern.txt")]) == 1
+    assert "not a number" in capsys.readouterr().err
