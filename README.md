@@ -26,9 +26,8 @@ transistor core (rawhide_core). One row is one word, so there is no column multi
 ## 2 Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
-models. The run that made them is `.ci/run` of 2026-12-25 on a fresh clone of commit 6009f1e, which runs
-`signoff run signoff/rawhide.toml` whole. Later commits changed only documents and the configuration of the
-block benches. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V, -40 C), ff (1.32 V,
+models. The run that made them is `.ci/run` of 2026-12-25 on a fresh clone of commit 5c9e61f, which runs
+`signoff run signoff/rawhide.toml` whole. Later commits changed documents only. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V, -40 C), ff (1.32 V,
 85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4 sigma of 100 fixed-seed
 mismatch samples.
 
