@@ -8,7 +8,7 @@ XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BR0 BR1 BR2 BR3 BR4 BR5 BR6 BR7 BR8 BR9 BR10 BR11 BR12 BR13 BR14 BR15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ PCH_N VDD VSS sram_array
++ RWWL PCH_N VDD VSS sram_array
 
 * Supplies
 VDD  VDD   0   {vdd}
@@ -48,6 +48,7 @@ RWL14  WL14  VSS 1k
 RWWL14 WWL14 VSS 1k
 RWL15  WL15  VSS 1k
 RWWL15 WWL15 VSS 1k
+RRWWL  RWWL  VSS 1k
 
 * Checkerboard, data 1 where row + column is even
 .ic v(xarray.xr0c0.q)={vdd} v(xarray.xr0c0.qb)=0

@@ -38,7 +38,7 @@ XP OUT IN VDD VDD sg13_lv_pmos w=1.50u l=0.13u  ; WL to 90 % within 1 ns at ss w
 .ends decoder_wl_driver
 
 .subckt decoder_wwl_driver IN OUT VDD VSS
-XN OUT IN VSS VSS sg13_lv_nmos w=0.80u l=0.13u  ; WWL fall, 32 AX gates (2x NF area) and 6.4 fF wire
+XN OUT IN VSS VSS sg13_lv_nmos w=0.80u l=0.13u  ; WWL fall, 32 AX gates (3x NF area, about 31 fF) and 6.4 fF wire
 XP OUT IN VDD VDD sg13_lv_pmos w=2.00u l=0.13u  ; WWL to 90 % within 1 ns at ss with margin
 .ends decoder_wwl_driver
 

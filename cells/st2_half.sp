@@ -8,5 +8,5 @@ XP   OUT IN  VDD VDD sg13_lv_pmos w=0.15u l=0.30u  ; long L halves the pull-up A
 XN1  OUT IN  MID VSS sg13_lv_nmos w=0.15u l=0.13u  ; carries no read current, so minimum size
 XN2  MID IN  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; twice NF, holds the read 0 node at the NF to N2 divider; 0.30 um leaks less than 0.15 um (0.36 against 0.39 nA)
 XNF  BL  WL  MID VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, sets the read current and the read disturbance
-XAX  BL  WWL OUT VSS sg13_lv_nmos w=0.30u l=0.20u  ; reverse short-channel effect lowers Vth to 0.48 V (0.57 V at 0.13), so AX writes from a higher bitline and its area cuts Vth sigma to 16 mV; its 1.26 nA off-current reaches only the floating bitlines in retention
+XAX  BL  WWL OUT VSS sg13_lv_nmos w=0.30u l=0.20u  ; reverse short-channel effect lowers Vth to 0.48 V (0.57 V at 0.13), so AX writes from a higher bitline and its area cuts Vth sigma to 16 mV; its 1.26 nA off-current also runs from bitline to bitline in retention, from the 1-side AX of some cells of a column through the 0-side AX of others, about 60 % of the array leakage in a checkerboard
 .ends st2_half

@@ -23,7 +23,7 @@ XNFB  SET      HOLD_N   VSS  VSS sg13_lv_nmos w=0.40u l=0.13u  ; hold gate and W
 XPFB  SET      HOLD_N   VDD  VDD sg13_lv_pmos w=0.80u l=0.13u  ; 2x NMOS
 
 * line drivers
-XNWDE WDE      HOLD_N   VSS  VSS sg13_lv_nmos w=1.50u l=0.13u  ; 32 tri-state NMOS gates and 6.4 fF, about 50 fF
+XNWDE WDE      HOLD_N   VSS  VSS sg13_lv_nmos w=1.50u l=0.13u  ; 32 tri-state NMOS gates and 6.4 fF, about 70 to 80 fF
 XPWDE WDE      HOLD_N   VDD  VDD sg13_lv_pmos w=3.00u l=0.13u  ; 2x NMOS
 XNWDN WDE_N    SET      VSS  VSS sg13_lv_nmos w=1.50u l=0.13u  ; 32 tri-state PMOS gates and 6.4 fF
 XPWDN WDE_N    SET      VDD  VDD sg13_lv_pmos w=3.00u l=0.13u  ; 2x NMOS

@@ -40,15 +40,20 @@ def wrap(words, indent="+ ", width=100):
 
 
 def sram_array():
-    ports = bus("BL", COLUMNS) + bus("BR", COLUMNS) + bus("WL", ROWS) + bus("WWL", ROWS) + ["PCH_N", "VDD", "VSS"]
-    lines = banner("sram_array.sp", "16 x 16 ST-2 array with precharge row")
-    lines += [".include st2_cell.sp", ".include precharge.sp", ""]
+    ports = bus("BL", COLUMNS) + bus("BR", COLUMNS) + bus("WL", ROWS) + bus("WWL", ROWS) + ["RWWL", "PCH_N", "VDD",
+                                                                                          "VSS"]
+    lines = banner("sram_array.sp", "16 x 16 ST-2 array with replica and precharge rows")
+    lines += [".include st2_cell.sp", ".include replica_cell.sp", ".include precharge.sp", ""]
     lines += wrap([".subckt", "sram_array", *ports])
 
     lines += ["", "* Cells, one word per row"]
     for row in range(ROWS):
         for column in range(COLUMNS):
             lines.append(f"XR{row}C{column} BL{column} BR{column} WL{row} WWL{row} VDD VSS st2_cell")
+
+    lines += ["", "* Replica row at the far edge, driven and detected by the sense timer"]
+    for column in range(COLUMNS):
+        lines.append(f"XREP{column} RWWL VDD VSS replica_cell")
 
     lines += ["", "* Precharge row"]
     for column in range(COLUMNS):
@@ -61,6 +66,7 @@ def sram_array():
     for row in range(ROWS):
         lines.append(f"CW_WL{row} WL{row} VSS {WORDLINE_FF:.1f}f")
         lines.append(f"CW_WWL{row} WWL{row} VSS {WORDLINE_FF:.1f}f")
+    lines.append(f"CW_RWWL RWWL VSS {WORDLINE_FF:.1f}f")
     lines.append(f"CW_PCH_N PCH_N VSS {WORDLINE_FF:.1f}f")
     lines += [".ends sram_array", ""]
     return "\n".join(lines)
@@ -76,12 +82,12 @@ def rawhide_core():
 
     lines += ["", "* Array and row decoder"]
     lines += wrap(["XARRAY", *bus("BL", COLUMNS), *bus("BR", COLUMNS), *bus("WL", ROWS), *bus("WWL", ROWS),
-                   "PCH_N", "VDD", "VSS", "sram_array"])
+                   "RWWL", "PCH_N", "VDD", "VSS", "sram_array"])
     lines += wrap(["XDEC", *bus("A", 4), "WLE", "WWLE", *bus("WL", ROWS), *bus("WWL", ROWS), "VDD", "VSS",
                    "row_decoder"])
 
     lines += ["", "* Timing and enable drivers"]
-    lines.append("XTIMER WLE SNE SAE RWL_LOW VDD VSS sense_timer")
+    lines.append("XTIMER WLE SNE RWWL SAE RWL_LOW VDD VSS sense_timer")
     lines.append("XPCH PCH RWL_LOW PCH_N VDD VSS pch_driver")
     lines.append("XWDE WDE_IN RWL_LOW WDE WDE_N VDD VSS wde_driver")
 

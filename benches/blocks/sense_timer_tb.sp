@@ -50,12 +50,12 @@ XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BR0 BR1 BR2 BR3 BR4 BR5 BR6 BR7 BR8 BR9 BR10 BR11 BR12 BR13 BR14 BR15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ PCH_N VDD 0 sram_array
++ RWWL PCH_N VDD 0 sram_array
 XDEC A0 A1 A2 A3 WLE WWLE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + VDD 0 row_decoder
-XTIMER WLE SNE SAE RWL_LOW VDD 0 sense_timer
+XTIMER WLE SNE RWWL SAE RWL_LOW VDD 0 sense_timer
 XPCH   PCH RWL_LOW PCH_N VDD 0 pch_driver
 XWDE   WDE_IN RWL_LOW WDE WDE_N VDD 0 wde_driver
 CW_SAE   SAE   0 6.4f
