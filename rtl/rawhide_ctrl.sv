@@ -38,27 +38,34 @@ module rawhide_ctrl (
     end
 
     // ------------------------------------------------------------------------
-    // Retention block
+    // Retention synchroniser
     // ------------------------------------------------------------------------
-    // Set at once by RET and cleared at the first rising edge with RET low, so
-    // the edge that follows RET falling accepts no strobe.
-    logic ret_hold;
+    // RET passes two flops before it gates acceptance and precharge, so a RET
+    // edge near a CLK edge can never split one write between the enable and
+    // the address register. Reset clears them, so precharge is on after reset.
+    logic ret_meta;
+    logic ret_sync;
 
-    always_ff @(posedge clk or posedge ret) begin
-        if (ret)
-            ret_hold <= 1'b1;
-        else
-            ret_hold <= 1'b0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ret_meta <= 1'b0;
+            ret_sync <= 1'b0;
+        end else begin
+            ret_meta <= ret;
+            ret_sync <= ret_meta;
+        end
     end
 
     // ------------------------------------------------------------------------
     // Access acceptance
     // ------------------------------------------------------------------------
+    // The edge at which ret_sync falls still sees it high, so it accepts
+    // nothing and the bitlines get a full precharge cycle first.
     logic open_cycle;
     logic accept_write;
     logic accept_read;
 
-    assign open_cycle   = ready && !ret && !ret_hold;
+    assign open_cycle   = ready && !ret_sync;
     assign accept_write = open_cycle && wr;
     assign accept_read  = open_cycle && rd && !wr;
 
@@ -107,9 +114,9 @@ module rawhide_ctrl (
     // ------------------------------------------------------------------------
     // Enables and precharge
     // ------------------------------------------------------------------------
-    // RET does not gate the enables, so an access accepted before RET rose
-    // runs to its clock fall. Precharge stays off from then on while RET is
-    // high.
+    // An access accepted at the edge where ret_sync rises started on
+    // precharged bitlines and runs to its clock fall. Precharge stays off from
+    // then on until ret_sync falls.
     logic write_enable;
     logic read_enable;
 
@@ -120,6 +127,6 @@ module rawhide_ctrl (
     assign wwle = write_enable;
     assign wde  = write_enable;
     assign sne  = read_enable;
-    assign pch  = !(write_enable || read_enable || ret);
+    assign pch  = !(write_enable || read_enable || ret_sync);
 
 endmodule

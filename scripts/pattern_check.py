@@ -24,6 +24,9 @@ HIGH_FRACTION = 0.8
 LOW_FRACTION = 0.2
 
 
+SEQUENCES = {"pattern": seq.pattern_sequence, "supply": seq.supply_sequence, "sequences": seq.sequences_sequence}
+
+
 class WaveformError(Exception):
     pass
 
@@ -83,23 +86,28 @@ def analyse(columns, cycles, vdd):
     lines = {kind: [need(columns, f"xcore.{kind}{row}") for row in range(rows)] for kind in ("wl", "wwl")}
     precharge_n = need(columns, "xcore.pch_n")
     outputs = [need(columns, f"q{bit}") for bit in range(seq.BITS)]
-    if time[-1] < seq.rise_ns(len(cycles)) * 1e-9 - SAMPLE_BEFORE_EDGE_NS * 1e-9:
+    starts = seq.starts_ns(cycles)
+    if time[-1] < starts[-1] * 1e-9 - SAMPLE_BEFORE_EDGE_NS * 1e-9:
         raise WaveformError(f"the waveform ends at {time[-1] * 1e9:.1f} ns, before the last check")
 
+    # A sleep has no CLK rise; its window starts where the rise would be
     rises = []
-    for index in range(len(cycles) + 1):
-        nominal = seq.rise_ns(index) * 1e-9
-        edge = crossing(time, clock, vdd / 2, nominal - 1e-9, True, nominal + 1e-9)
-        if edge is None and index < len(cycles):
+    for index, start in enumerate(starts):
+        nominal = start * 1e-9
+        sleeping = index < len(cycles) and cycles[index].op == "sleep"
+        edge = None if sleeping else crossing(time, clock, vdd / 2, nominal - 1e-9, True, nominal + 1e-9)
+        if edge is None and index < len(cycles) and not sleeping:
             raise WaveformError(f"no CLK rise near {nominal * 1e9:.1f} ns")
         rises.append(edge if edge is not None else nominal)
 
     figures = {"bit_errors": 0, "bits_compared": 0}
     accesses, dips, peaks, gaps, missing = [], [0.0], [0.0], [], 0
     held = None
+    slept, after_sleep = False, None
     for index, cycle in enumerate(cycles):
         start, stop = rises[index], rises[index + 1]
         window = (time >= start) & (time < stop)
+        slept = slept or cycle.op == "sleep"
 
         # Unselected word lines over the whole cycle
         for kind in ("wl", "wwl"):
@@ -141,15 +149,20 @@ def analyse(columns, cycles, vdd):
                     dips.append(float(np.abs(outputs[bit][window] - rail).max()))
             if cycle.op == "read" and last > start:
                 accesses.append(last - start)
+                if slept and after_sleep is None:
+                    after_sleep = last - start
             held = expected
 
     figures["unselected_peak_mv"] = max(peaks) * 1e3
+    figures["unselected_peak_pct"] = max(peaks) / vdd * 100
     figures["kept_q_dip_mv"] = max(dips) * 1e3
     if gaps:
         figures["wwl_to_precharge_ns"] = min(gaps) * 1e9
     if accesses and not missing:
         figures["clk_to_q_ns"] = max(accesses) * 1e9
         figures["access_ns"] = figures["clk_to_q_ns"] + CONTROLLER_RESERVE_NS
+    if after_sleep is not None and not missing:
+        figures["first_read_after_retention_ns"] = after_sleep * 1e9 + CONTROLLER_RESERVE_NS
     figures["missing_transitions"] = missing
     return figures
 
@@ -157,7 +170,7 @@ def analyse(columns, cycles, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?")
-    parser.add_argument("--sequence", choices=("pattern", "supply"), default="pattern")
+    parser.add_argument("--sequence", choices=SEQUENCES, default="pattern")
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
@@ -172,7 +185,7 @@ def main(argv=None):
             vdd = float(vdd)
         except ValueError:
             raise WaveformError(f"supply {vdd!r} is not a number") from None
-        cycles = seq.pattern_sequence() if args.sequence == "pattern" else seq.supply_sequence()
+        cycles = SEQUENCES[args.sequence]()
         figures = analyse(load(path), cycles, vdd)
     except WaveformError as error:
         print(f"pattern_check: {error}", file=sys.stderr)

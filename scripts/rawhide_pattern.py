@@ -2,7 +2,7 @@
 # ============================================================================
 # rawhide_pattern.py  Cycle sequences and PWL stimulus of the macro benches
 # ============================================================================
-"""Write tests/cases/pattern_stimulus.sp and tests/cases/supply_stimulus.sp.
+"""Write tests/cases/pattern_stimulus.sp, supply_stimulus.sp and sequences_stimulus.sp.
 
 The stimulus files are generated from the sequences below; pattern_check.py reads the same sequences.
 """
@@ -23,16 +23,31 @@ IDLE_AT_START = 3             # reset, then ready returns two cycles later
 WORDS = 16
 BITS = 16
 
+# Retention: CLK stops low while VDD ramps to the retention supply and back
+SLEEP_NS = 3000.0
+SLEEP_SETTLE_NS = 250.0       # at the corner supply, before the ramp down and after the ramp up
+SLEEP_RAMP_NS = 1000.0
+RETENTION_V = 0.7
+
 
 @dataclass(frozen=True)
 class Cycle:
-    op: str                   # "write", "read" or "idle"
+    op: str                   # "write", "read", "idle" or "sleep"
     address: int = 0
     data: int = 0             # data written, or data expected on Q after a read
+    ret: bool = False         # RET level, set up before the cycle's rising edge
 
 
 def rise_ns(cycle):
     return FIRST_RISE_NS + PERIOD_NS * cycle
+
+
+def starts_ns(cycles):
+    """Start of each cycle and the end of the last. A cycle starts at its CLK rise; a sleep has no rise."""
+    starts = [FIRST_RISE_NS]
+    for cycle in cycles:
+        starts.append(starts[-1] + (SLEEP_NS if cycle.op == "sleep" else PERIOD_NS))
+    return starts
 
 
 def checkerboard(address):
@@ -53,6 +68,29 @@ def pattern_sequence():
     return cycles
 
 
+def sequences_sequence():
+    """Every word written, the opposite value read back at once, a write after a read of another row, then
+    retention with VDD ramped down and back, and every word read."""
+    memory = {address: address_in_data(address) for address in range(WORDS)}
+    cycles = [Cycle("idle")] * IDLE_AT_START
+    cycles += [Cycle("write", address, memory[address]) for address in range(WORDS)]
+
+    # opposite value written, read in the next cycle
+    for address in (5, 10):
+        memory[address] ^= 0xFFFF
+        cycles += [Cycle("write", address, memory[address]), Cycle("read", address, memory[address])]
+
+    # write right after a read of another row
+    memory[4] = checkerboard(4)
+    cycles += [Cycle("read", 3, memory[3]), Cycle("write", 4, memory[4]), Cycle("read", 4, memory[4])]
+
+    # RET through the two synchroniser flops, sleep, then the synchroniser and one precharge cycle
+    cycles += [Cycle("idle", ret=True)] * 2 + [Cycle("sleep", ret=True)] + [Cycle("idle")] * 3
+    cycles += [Cycle("read", address, memory[address]) for address in range(WORDS)]
+    cycles.append(Cycle("idle"))
+    return cycles
+
+
 def supply_sequence():
     """Checkerboard write and read alternating on successive rows."""
     cycles = [Cycle("idle")] * IDLE_AT_START
@@ -66,8 +104,10 @@ def supply_sequence():
 # ----------------------------------------------------------------------------
 def levels(cycles):
     """Each input's logic level for each cycle."""
-    table = {name: [] for name in ["RD", "WR"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]}
+    names = ["RET", "RD", "WR"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
+    table = {name: [] for name in names}
     for cycle in cycles:
+        table["RET"].append(int(cycle.ret))
         table["RD"].append(int(cycle.op == "read"))
         table["WR"].append(int(cycle.op == "write"))
         for bit in range(4):
@@ -77,26 +117,53 @@ def levels(cycles):
     return table
 
 
-def pwl(values):
-    """Points of a PWL that holds each cycle's level from INPUT_LEAD_NS before its rising edge."""
+def pwl(values, starts):
+    """Points of a PWL that holds each cycle's level from INPUT_LEAD_NS before its start."""
     points = [(0.0, values[0])]
     for cycle in range(1, len(values)):
         if values[cycle] != values[cycle - 1]:
-            start = rise_ns(cycle) - INPUT_LEAD_NS
+            start = starts[cycle] - INPUT_LEAD_NS
             points += [(start, values[cycle - 1]), (start + EDGE_NS, values[cycle])]
     return " ".join(f"{time:.3f}n {'{vdd}' if level else 0}" for time, level in points)
 
 
+def clock(cycles, starts):
+    """CLK source: a pulse train, or a PWL that stays low through each sleep."""
+    if not any(cycle.op == "sleep" for cycle in cycles):
+        return (f"VCLK clk_source 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n {EDGE_NS}n {EDGE_NS}n "
+                f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)")
+    points = [(0.0, 0)]
+    for cycle, start in zip(cycles, starts):
+        if cycle.op != "sleep":
+            fall = start + PERIOD_NS / 2
+            points += [(start, 0), (start + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+    return "VCLK clk_source 0 pwl(" + " ".join(f"{time:.3f}n {'{vdd}' if level else 0}" for time, level in points) + ")"
+
+
+def supplies(cycles, starts):
+    """Macro and controller supplies, ramped to RETENTION_V and back inside each sleep."""
+    points = []
+    for cycle, start in zip(cycles, starts):
+        if cycle.op == "sleep":
+            down = start + SLEEP_SETTLE_NS
+            up = start + SLEEP_NS - SLEEP_SETTLE_NS - SLEEP_RAMP_NS
+            points += [(down, "{vdd}"), (down + SLEEP_RAMP_NS, RETENTION_V), (up, RETENTION_V),
+                       (up + SLEEP_RAMP_NS, "{vdd}")]
+    if not points:
+        return ["VDD  vdd  0 {vdd}", "VDDC vddc 0 {vdd}"]
+    wave = "pwl(0 {vdd} " + " ".join(f"{time:.3f}n {level}" for time, level in points) + ")"
+    return [f"VDD  vdd  0 {wave}", f"VDDC vddc 0 {wave}"]
+
+
 def stimulus(cycles, title):
-    stop = rise_ns(len(cycles))
+    starts = starts_ns(cycles)
     lines = [f"* {title}", "* Generated by scripts/rawhide_pattern.py; edit the script, not this file.",
-             f".param t_stop={stop:.3f}n", ""]
-    lines.append(f"VCLK clk_source 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n {EDGE_NS}n {EDGE_NS}n "
-                 f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)")
+             f".param t_stop={starts[-1]:.3f}n", ""]
+    lines += supplies(cycles, starts)
+    lines.append(clock(cycles, starts))
     lines.append(f"VRST_N rst_n_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})")
-    lines.append("VRET ret_source 0 0")
     for name, values in levels(cycles).items():
-        lines.append(f"V{name} {name.lower()}_source 0 pwl({pwl(values)})")
+        lines.append(f"V{name} {name.lower()}_source 0 pwl({pwl(values, starts)})")
     return "\n".join(lines) + "\n"
 
 
@@ -106,6 +173,7 @@ def main():
     args = parser.parse_args()
     Path(args.out, "pattern_stimulus.sp").write_text(stimulus(pattern_sequence(), "pattern test stimulus"))
     Path(args.out, "supply_stimulus.sp").write_text(stimulus(supply_sequence(), "supply current stimulus"))
+    Path(args.out, "sequences_stimulus.sp").write_text(stimulus(sequences_sequence(), "sequences and retention stimulus"))
 
 
 if __name__ == "__main__":

@@ -23,12 +23,13 @@ def ramp(time, start_ns, level_before, level_after, edge_ns=0.1):
 
 def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=None):
     """Ideal macro waveforms for a cycle list. q_delay_ns is a number or a list, one entry a read."""
-    stop = seq.rise_ns(len(cycles)) + 1.0
-    time = np.arange(0.0, stop, STEP_NS) * 1e-9
+    starts = seq.starts_ns(cycles)
+    time = np.arange(0.0, starts[-1] + 1.0, STEP_NS) * 1e-9
     columns = {"time": time}
     columns["clk"] = np.zeros_like(time)
-    for index in range(len(cycles) + 1):
-        rise = seq.rise_ns(index)
+    for index, rise in enumerate(starts):
+        if index < len(cycles) and cycles[index].op == "sleep":
+            continue
         columns["clk"] = np.maximum(columns["clk"], ramp(time, rise, 0, VDD) - ramp(time, rise + 12.5, 0, VDD))
     columns["clk"] = np.clip(columns["clk"], 0.0, VDD)
 
@@ -38,8 +39,8 @@ def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=
     delays = iter(q_delay_ns if isinstance(q_delay_ns, (list, tuple)) else [q_delay_ns] * len(cycles))
     held = 0
     for index, cycle in enumerate(cycles):
-        rise = seq.rise_ns(index)
-        if cycle.op == "idle":
+        rise = starts[index]
+        if cycle.op in ("idle", "sleep"):
             continue
         pulse = ramp(time, rise + 1.5, 0, VDD) - ramp(time, rise + 13.0, 0, VDD)
         word_lines[f"xcore.wl{cycle.address}"] += pulse
@@ -60,7 +61,7 @@ def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=
         columns[f"q{bit}"] = q[bit]
     if dip is not None:
         index, bit, depth = dip
-        rise = seq.rise_ns(index)
+        rise = starts[index]
         bump = ramp(time, rise + 2.0, 0, depth, 0.2) - ramp(time, rise + 2.4, 0, depth, 0.2)
         columns[f"q{bit}"] = columns[f"q{bit}"] - bump
     return columns
@@ -127,7 +128,40 @@ def test_unselected_pulse_and_kept_bit_dip():
         - ramp(columns["time"], 61.0, 0, 0.2)
     figures = check.analyse(columns, cycles, VDD)
     assert figures["unselected_peak_mv"] == pytest.approx(200.0, abs=1.0)
+    assert figures["unselected_peak_pct"] == pytest.approx(100 * 0.2 / VDD, abs=0.1)
     assert figures["kept_q_dip_mv"] == pytest.approx(300.0, abs=1.0)
+
+
+def sleep_sequence():
+    return [seq.Cycle("idle"), seq.Cycle("write", 2, 0x1234), seq.Cycle("read", 2, 0x1234),
+            seq.Cycle("idle", ret=True), seq.Cycle("sleep", ret=True), seq.Cycle("idle"),
+            seq.Cycle("read", 7, 0x00FF), seq.Cycle("read", 2, 0x1234), seq.Cycle("idle")]
+
+
+def test_first_read_after_retention_in_either_order():
+    cycles = sleep_sequence()
+    slow_after = check.analyse(synthetic(cycles, q_delay_ns=[2.0, 4.5, 3.0]), cycles, VDD)
+    fast_after = check.analyse(synthetic(cycles, q_delay_ns=[4.5, 2.0, 3.0]), cycles, VDD)
+    assert slow_after["first_read_after_retention_ns"] == pytest.approx(4.55 + 0.5, abs=0.06)
+    assert fast_after["first_read_after_retention_ns"] == pytest.approx(2.05 + 0.5, abs=0.06)
+    assert slow_after["clk_to_q_ns"] == pytest.approx(4.55, abs=0.06)
+    assert fast_after["clk_to_q_ns"] == pytest.approx(4.55, abs=0.06)
+    assert slow_after["bit_errors"] == 0
+
+
+def test_word_line_pulse_in_sleep_is_unselected():
+    cycles = sleep_sequence()
+    columns = synthetic(cycles)
+    middle = seq.starts_ns(cycles)[4] + seq.SLEEP_NS / 2
+    columns["xcore.wl3"] = columns["xcore.wl3"] + ramp(columns["time"], middle, 0, 0.3) \
+        - ramp(columns["time"], middle + 5.0, 0, 0.3)
+    figures = check.analyse(columns, cycles, VDD)
+    assert figures["unselected_peak_mv"] == pytest.approx(300.0, abs=1.0)
+
+
+def test_no_retention_figure_without_sleep():
+    cycles = short_sequence()
+    assert "first_read_after_retention_ns" not in check.analyse(synthetic(cycles), cycles, VDD)
 
 
 def test_missing_transition_withholds_access():

@@ -13,21 +13,23 @@ VDDC VDDC 0 {vdd}
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* Rising edges at 5 ns + k x 25 ns. Cycle 1 carries a write before ready,
-* then: write A5, read A3, both strobes A9, write A6 with RET raised at 135 ns,
-* two strobes under RET, a read ignored after RET falls at 190 ns, read A10,
-* write A12 cut by RST_N at 260 ns, and a read before ready returns.
+* Rising edges at 5 ns + k x 25 ns. A write before ready at 30 ns, then: write
+* A5, read A3, both strobes A9, write A6 with RET raised in its high phase at
+* 135 ns, write A9 and read A10 still accepted while RET passes the two flops,
+* three reads blocked (RET falls at 210 ns), read A10, write A5 with RET raised
+* 100 ps before its edge while all four address bits change, write A12 cut by
+* RST_N at 335 ns, and a read before ready returns.
 VCLK    CLK_SOURCE    0 PULSE(0 {vdd} 5n 100p 100p 12.4n 25n)
-VRST    RST_N_SOURCE  0 PWL(0 0 2n 0 2.1n {vdd} 260n {vdd} 260.1n 0 265n 0 265.1n {vdd})
-VRET    RET_SOURCE    0 PWL(0 0 135n 0 135.1n {vdd} 190n {vdd} 190.1n 0)
-VRD     RD_SOURCE     0 PWL(0 0 72.5n 0 72.6n {vdd} 122.5n {vdd} 122.6n 0 172.5n 0 172.6n {vdd} 247.5n {vdd} 247.6n 0 272.5n 0 272.6n {vdd})
-VWR     WR_SOURCE     0 PWL(0 0 22.5n 0 22.6n {vdd} 72.5n {vdd} 72.6n 0 97.5n 0 97.6n {vdd} 172.5n {vdd} 172.6n 0 247.5n 0 247.6n {vdd} 272.5n {vdd} 272.6n 0)
-VA0     A0_SOURCE     0 PWL(0 0 47.5n 0 47.6n {vdd} 122.5n {vdd} 122.6n 0)
-VA1     A1_SOURCE     0 PWL(0 0 72.5n 0 72.6n {vdd} 97.5n {vdd} 97.6n 0 122.5n 0 122.6n {vdd} 147.5n {vdd} 147.6n 0 222.5n 0 222.6n {vdd} 247.5n {vdd} 247.6n 0)
-VA2     A2_SOURCE     0 PWL(0 0 47.5n 0 47.6n {vdd} 72.5n {vdd} 72.6n 0 122.5n 0 122.6n {vdd} 147.5n {vdd} 147.6n 0 247.5n 0 247.6n {vdd} 272.5n {vdd} 272.6n 0)
-VA3     A3_SOURCE     0 PWL(0 0 97.5n 0 97.6n {vdd} 122.5n {vdd} 122.6n 0 222.5n 0 222.6n {vdd} 272.5n {vdd} 272.6n 0)
-VDEVEN  D_EVEN_SOURCE 0 PWL(0 0 47.5n 0 47.6n {vdd} 72.5n {vdd} 72.6n 0 122.5n 0 122.6n {vdd} 147.5n {vdd} 147.6n 0 247.5n 0 247.6n {vdd} 272.5n {vdd} 272.6n 0)
-VDODD   D_ODD_SOURCE  0 PWL(0 0 22.5n 0 22.6n {vdd} 47.5n {vdd} 47.6n 0 97.5n 0 97.6n {vdd} 122.5n {vdd} 122.6n 0 147.5n 0 147.6n {vdd} 172.5n {vdd} 172.6n 0)
+VRST    RST_N_SOURCE  0 PWL(0 0 2n 0 2.1n {vdd} 335n {vdd} 335.1n 0 340n 0 340.1n {vdd})
+VRET    RET_SOURCE    0 PWL(0 0 135n 0 135.1n {vdd} 210n {vdd} 210.1n 0 304.8n 0 304.9n {vdd})
+VRD     RD_SOURCE     0 PWL(0 0 72.5n 0 72.6n {vdd} 122.5n {vdd} 122.6n 0 172.5n 0 172.6n {vdd} 297.5n {vdd} 297.6n 0 347.5n 0 347.6n {vdd} 372.5n {vdd} 372.6n 0)
+VWR     WR_SOURCE     0 PWL(0 0 22.5n 0 22.6n {vdd} 72.5n {vdd} 72.6n 0 97.5n 0 97.6n {vdd} 172.5n {vdd} 172.6n 0 297.5n 0 297.6n {vdd} 347.5n {vdd} 347.6n 0)
+VA0     A0_SOURCE     0 PWL(0 0 47.5n 0 47.6n {vdd} 122.5n {vdd} 122.6n 0 147.5n 0 147.6n {vdd} 172.5n {vdd} 172.6n 0 197.5n 0 197.6n {vdd} 272.5n {vdd} 272.6n 0 297.5n 0 297.6n {vdd} 322.5n {vdd} 322.6n 0)
+VA1     A1_SOURCE     0 PWL(0 0 72.5n 0 72.6n {vdd} 97.5n {vdd} 97.6n 0 122.5n 0 122.6n {vdd} 147.5n {vdd} 147.6n 0 172.5n 0 172.6n {vdd} 297.5n {vdd} 297.6n 0)
+VA2     A2_SOURCE     0 PWL(0 0 47.5n 0 47.6n {vdd} 72.5n {vdd} 72.6n 0 122.5n 0 122.6n {vdd} 147.5n {vdd} 147.6n 0 297.5n 0 297.6n {vdd} 347.5n {vdd} 347.6n 0)
+VA3     A3_SOURCE     0 PWL(0 0 97.5n 0 97.6n {vdd} 122.5n {vdd} 122.6n 0 147.5n 0 147.6n {vdd} 197.5n {vdd} 197.6n 0 272.5n 0 272.6n {vdd} 297.5n {vdd} 297.6n 0 322.5n 0 322.6n {vdd} 347.5n {vdd} 347.6n 0)
+VDEVEN  D_EVEN_SOURCE 0 PWL(0 0 47.5n 0 47.6n {vdd} 72.5n {vdd} 72.6n 0 122.5n 0 122.6n {vdd} 147.5n {vdd} 147.6n 0 297.5n 0 297.6n {vdd} 322.5n {vdd} 322.6n 0)
+VDODD   D_ODD_SOURCE  0 PWL(0 0 97.5n 0 97.6n {vdd} 122.5n {vdd} 122.6n 0 147.5n 0 147.6n {vdd} 172.5n {vdd} 172.6n 0 322.5n 0 322.6n {vdd} 347.5n {vdd} 347.6n 0)
 
 RCLK    CLK_SOURCE    CLK     1k
 RRST    RST_N_SOURCE  RST_N   1k
@@ -79,7 +81,7 @@ CLQD15  QD15  0 10f
 
 .save v(VDDC) v(CLK) v(RET) v(PCH) v(WLE) v(WWLE) v(WDE) v(SNE)
 + v(QA0) v(QA1) v(QA2) v(QA3) v(QD0) v(QD1)
-.tran 0.1n 295n
+.tran 0.1n 395n
 
 .control
 set num_threads=1
@@ -92,7 +94,7 @@ meas tran supply find v(VDDC) at=1n
 let half = supply/2
 
 * ----------------------------------------------------------------------------
-* Write at 55 ns
+* Write A5 at 55 ns
 * ----------------------------------------------------------------------------
 meas tran clk_wle   trig v(CLK)  val=$&half rise=3 targ v(WLE)  val=$&half rise=1
 meas tran wle_write trig v(WLE)  val=$&half rise=1 targ v(WLE)  val=$&half fall=1
@@ -108,7 +110,7 @@ meas tran qd0_write find v(QD0) at=70n
 meas tran qd1_write find v(QD1) at=70n
 
 * ----------------------------------------------------------------------------
-* Read at 80 ns, both strobes at 105 ns
+* Read A3 at 80 ns, both strobes at 105 ns
 * ----------------------------------------------------------------------------
 meas tran sne_read  trig v(SNE)  val=$&half rise=1 targ v(SNE)  val=$&half fall=1
 meas tran wwle_read_peak max v(WWLE) from=80n to=100n
@@ -120,51 +122,75 @@ meas tran wwle_both trig v(WWLE) val=$&half rise=2 targ v(WWLE) val=$&half fall=
 meas tran sne_both_peak max v(SNE) from=100n to=125n
 
 * ----------------------------------------------------------------------------
-* Write at 130 ns with RET raised at 135 ns
+* Write A6 at 130 ns, RET raised at 135 ns in its high phase
 * ----------------------------------------------------------------------------
 meas tran wwle_ret  trig v(WWLE) val=$&half rise=3 targ v(WWLE) val=$&half fall=3
 meas tran ret_end   trig v(CLK)  val=$&half fall=6 targ v(WWLE) val=$&half fall=3
-meas tran pch_ret_peak   max v(PCH) from=131n to=189n
-meas tran wle_ret_peak   max v(WLE) from=145n to=229n
-meas tran pch_after_ret  trig v(RET) val=$&half fall=1 targ v(PCH) val=$&half rise=1 td=150n
 
 * ----------------------------------------------------------------------------
-* Read at 230 ns, write at 255 ns cut by reset
+* Write A9 at 155 ns and read A10 at 180 ns, RET not yet through the flops
 * ----------------------------------------------------------------------------
-meas tran sne_after_ret  trig v(SNE)  val=$&half rise=2 targ v(SNE)  val=$&half fall=2
-meas tran wwle_reset     trig v(WWLE) val=$&half rise=4 targ v(WWLE) val=$&half fall=4
+meas tran wwle_sync trig v(WWLE) val=$&half rise=4 targ v(WWLE) val=$&half fall=4
+meas tran sne_sync  trig v(SNE)  val=$&half rise=2 targ v(SNE)  val=$&half fall=2
+
+* ----------------------------------------------------------------------------
+* Retention from 180 ns: no precharge, no access
+* ----------------------------------------------------------------------------
+meas tran pch_ret_peak   max v(PCH) from=181n to=254n
+meas tran wle_ret_peak   max v(WLE) from=195n to=279n
+meas tran pch_after_ret  trig v(RET) val=$&half fall=1 targ v(PCH) val=$&half rise=1 td=200n
+
+* ----------------------------------------------------------------------------
+* Read A10 at 280 ns, write A5 at 305 ns with RET 100 ps before the edge
+* ----------------------------------------------------------------------------
+meas tran sne_after_ret  trig v(SNE)  val=$&half rise=3 targ v(SNE)  val=$&half fall=3
+meas tran wwle_edge      trig v(WWLE) val=$&half rise=5 targ v(WWLE) val=$&half fall=5
+meas tran qa0_edge  find v(QA0) at=315n
+meas tran qa1_edge  find v(QA1) at=315n
+meas tran qa2_edge  find v(QA2) at=315n
+meas tran qa3_edge  find v(QA3) at=315n
+
+* ----------------------------------------------------------------------------
+* Write A12 at 330 ns cut by reset, read before ready at 355 ns
+* ----------------------------------------------------------------------------
+meas tran wwle_reset     trig v(WWLE) val=$&half rise=6 targ v(WWLE) val=$&half fall=6
 meas tran wle_early_peak max v(WLE) from=0n to=54n
-meas tran wle_reset_peak max v(WLE) from=262n to=295n
+meas tran wle_reset_peak max v(WLE) from=337n to=395n
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let clk_to_wle_ns          = clk_wle*1e9
-let write_wle_ns           = wle_write*1e9
-let write_wwle_ns          = wwle_write*1e9
-let write_wde_ns           = wde_write*1e9
-let write_pch_off_ns       = pch_write*1e9
-let read_sne_ns            = sne_read*1e9
-let both_wwle_ns           = wwle_both*1e9
+let clk_to_wle_ns           = clk_wle*1e9
+let write_wle_ns            = wle_write*1e9
+let write_wwle_ns           = wwle_write*1e9
+let write_wde_ns            = wde_write*1e9
+let write_pch_off_ns        = pch_write*1e9
+let read_sne_ns             = sne_read*1e9
+let both_wwle_ns            = wwle_both*1e9
 let retention_write_wwle_ns = wwle_ret*1e9
-let retention_write_end_ns = ret_end*1e9
-let ret_to_pch_ns          = pch_after_ret*1e9
-let read_after_ret_sne_ns  = sne_after_ret*1e9
-let reset_cut_wwle_ns      = wwle_reset*1e9
-let write_address = (qa0_write gt half) + 2*(qa1_write gt half) + 4*(qa2_write gt half) + 8*(qa3_write gt half)
-let read_address  = (qa0_read gt half) + 2*(qa1_read gt half) + 4*(qa2_read gt half) + 8*(qa3_read gt half)
+let retention_write_end_ns  = ret_end*1e9
+let synchroniser_write_wwle_ns = wwle_sync*1e9
+let synchroniser_read_sne_ns   = sne_sync*1e9
+let ret_to_pch_ns           = pch_after_ret*1e9
+let read_after_ret_sne_ns   = sne_after_ret*1e9
+let ret_at_edge_wwle_ns     = wwle_edge*1e9
+let reset_cut_wwle_ns       = wwle_reset*1e9
+let write_address   = (qa0_write gt half) + 2*(qa1_write gt half) + 4*(qa2_write gt half) + 8*(qa3_write gt half)
+let read_address    = (qa0_read gt half) + 2*(qa1_read gt half) + 4*(qa2_read gt half) + 8*(qa3_read gt half)
+let ret_at_edge_address = (qa0_edge gt half) + 2*(qa1_edge gt half) + 4*(qa2_edge gt half) + 8*(qa3_edge gt half)
 let write_data_low_bits = (qd0_write gt half) + 2*(qd1_write gt half)
-let read_wwle_peak_v       = wwle_read_peak
-let write_sne_peak_v       = sne_write_peak
-let both_sne_peak_v        = sne_both_peak
-let retention_pch_peak_v   = pch_ret_peak
-let blocked_wle_peak_v     = wle_ret_peak
+let read_wwle_peak_v        = wwle_read_peak
+let write_sne_peak_v        = sne_write_peak
+let both_sne_peak_v         = sne_both_peak
+let retention_pch_peak_v    = pch_ret_peak
+let blocked_wle_peak_v      = wle_ret_peak
 let before_ready_wle_peak_v = wle_early_peak
-let after_reset_wle_peak_v = wle_reset_peak
+let after_reset_wle_peak_v  = wle_reset_peak
 print clk_to_wle_ns write_wle_ns write_wwle_ns write_wde_ns write_pch_off_ns
 print read_sne_ns both_wwle_ns retention_write_wwle_ns retention_write_end_ns
-print ret_to_pch_ns read_after_ret_sne_ns reset_cut_wwle_ns
-print write_address read_address write_data_low_bits
+print synchroniser_write_wwle_ns synchroniser_read_sne_ns
+print ret_to_pch_ns read_after_ret_sne_ns ret_at_edge_wwle_ns reset_cut_wwle_ns
+print write_address read_address ret_at_edge_address write_data_low_bits
 print read_wwle_peak_v write_sne_peak_v both_sne_peak_v retention_pch_peak_v
 print blocked_wle_peak_v before_ready_wle_peak_v after_reset_wle_peak_v
 .endc

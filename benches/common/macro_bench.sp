@@ -1,9 +1,7 @@
 * ============================================================================
 * macro_bench.sp  Pins, controller, macro and loads of the macro benches
 * ============================================================================
-* Supplies, the controller on its own
-VDD  vdd  0 {vdd}
-VDDC vddc 0 {vdd}
+* Supplies VDD (macro) and VDDC (controller) come with each bench's stimulus
 
 * Pin drive, 50 ohm sources with 100 ps edges
 RCLK   clk_source   clk   50
