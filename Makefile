@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff pattern block clean
+.PHONY: all tables netlists stimulus check test signoff pattern block crossings clean
 
 all: tables netlists stimulus cosim
 
@@ -37,7 +37,25 @@ pattern: netlists stimulus cosim
 BENCH  ?= controller_tb
 CORNER ?= tt
 block: netlists cosim
-	$(SIGNOFF) sim signoff/blocks.toml $(BENCH) --corner $(CORNER) -j 1 --out build/blocks/$(BENCH)_$(CORNER)
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) -j 1 --out build/blocks/$(BENCH)_$(CORNER)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI:
+# slow and cold, fast and hot at 0.9 V and 0.7 V, passives against transistors
+CROSSING_BENCHES := controller_tb pch_driver_tb row_decoder_tb sense_amp_tb sense_timer_tb sr_latch_tb \
+                    wde_driver_tb write_driver_tb
+CROSSINGS        := ss ff:vdd=0.9 ff:vdd=0.7 ss_bcs ff_wcs
+JOBS             ?= 2
+crossings: netlists cosim
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c 'corner=$${1%%:*}; at=$${1#$$corner}; at=$${at#:}; \
+	    $(SIGNOFF) sim benches/blocks/crossings.toml $$0 --corner $$corner $${at:+--at $$at} -j 1 \
+	    --out build/crossings/$$0_$$corner$${at:+_$$at} > build/crossings/$$0_$$corner$${at:+_$$at}.log 2>&1 \
+	    || echo "$$0 $$1" >> build/crossings/failed.txt'
+	grep -h -E '^[a-z_]+ (ss|ff|ss_bcs|ff_wcs)' build/crossings/*.log > build/crossings/summary.txt || true
+	cat build/crossings/summary.txt
+	@if [ -s build/crossings/failed.txt ]; then echo "crossings: these runs failed:"; \
+	    cat build/crossings/failed.txt; exit 1; fi
 
 clean:
 	rm -rf build

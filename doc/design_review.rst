@@ -7,7 +7,8 @@ rawhide-store design review findings
 
 The plan of the macro was read against the specification before design work started, looking for cases that
 break it at the worst corner with real loads. A second reading of the plan and the specification added three
-cases (C1 to C3). Each finding below names its failing case, its severity, the fix taken into the design and the
+cases (C1 to C3). The macro as first landed, every block as first-cut transistors, was then read again with its
+CI run on a fresh clone, which added R13 to R18. Each finding below names its failing case, its severity, the fix taken into the design and the
 bench or run that covers it. Severity is serious (a wrong bit or a broken row), moderate (a hole in the checks
 that could hide a serious fault) or minor.
 
@@ -111,7 +112,8 @@ The table below lists every finding.
      - serious
      - RET blocks new accesses at once but ends a running access only at its CLK fall. CLK must stop low in
        retention.
-     - controller block bench (benches/blocks/controller_tb.sp); controller bench case (not built yet)
+     - controller block bench (benches/blocks/controller_tb.sp); controller bench case (not built yet). Since
+       R13, RET reaches nothing before its two synchroniser flops, so it cannot end an enable.
    * - C2
      - The read access row counts from the clock edge, but the cosimulated controller has no clock-to-enable
        delay, so a macro 0.3 ns over 8 ns could pass.
@@ -126,3 +128,59 @@ The table below lists every finding.
      - The latch is NOR2 after the inverters, so both inputs low holds. The pattern bench compares Q 0.3 ns
        before the next CLK rise, and again after an idle cycle.
      - pattern: ``bit_errors``; sr_latch block bench
+   * - R13
+     - RET rises inside the setup and hold window of the CLK edge of a write that changes all four address
+       bits. RET went straight into the acceptance logic, so the write enable could toggle while part of the
+       address register kept its old value, and the data landed in a third row just before retention.
+     - serious
+     - RET passes two flops clocked by CLK, cleared by RST_N, before it gates acceptance and precharge. An
+       access accepted at the edge where the synchronised RET rises started on precharged bitlines and runs to
+       its clock fall; precharge then stays off. The edge at which it falls accepts nothing, so the first
+       access after retention follows a full precharge cycle. The RET timing is in the README's port table.
+     - controller block bench: write at 305 ns with RET 100 ps before its edge and all four address bits
+       changing (``ret_at_edge_address`` = 5, full ``ret_at_edge_wwle_ns``); controller bench case (not built
+       yet)
+   * - R14
+     - The figures that cover R1, R2 and R8 were printed by the pattern bench but gated nothing, and the
+       smallest precharge gap was already 0.27 ns at ff with nominal devices.
+     - moderate
+     - Project rows on the pattern bench at every corner and at 0.9 V: precharge gap at least 0.1 ns, every
+       unselected WL and WWL below 10 % of VDD (``unselected_peak_pct``), no missing Q transition.
+     - rows ``precharge_gap``, ``unselected_rows``, ``q_transitions`` and their 0.9 V twins
+   * - R15
+     - The replica row in the sense timer carried a fixed 6.4 fF wire load, while the real word lines carry
+       their drawn capacitance (the WWL gate load alone is about 31 fF). Once drawn, the replica would no longer
+       track the rows that it times, and the precharge gap and the split at SAE would both shrink.
+     - moderate
+     - The replica row is a row of the array (16 replica cells on RWWL at its far edge), driven and detected by
+       the sense timer, so it gets the same wiring as the rows that it times.
+     - pattern and sequences rows on the array as simulated; drawn array (listed pending until extracted)
+   * - R16
+     - Retention was never entered on the macro: RET was tied low in both macro benches, and the leakage bench
+       is the array alone with precharge held off.
+     - serious
+     - The sequences bench raises RET, stops CLK, ramps VDD to 0.7 V and back over 3 us, lowers RET and reads
+       every word at ss and ff.
+     - rows ``sequences``, ``sequences_transitions``, ``retention_access``
+   * - R17
+     - Several sizing comments were wrong: the replica fall ratio, the WWL gate load, the sense amplifier load on
+       SAE, the WDE load, and the path of the AX off-current, which in a checkerboard column runs from the
+       1-side AX of some cells through the 0-side AX of others (about 60 % of the array leakage).
+     - minor
+     - The comments and the leakage budget in the design notes are corrected.
+     - cells/ comments; design notes section 3
+   * - R18
+     - The pattern never read a row right after writing the opposite value into it, and never wrote right after
+       a read of another row.
+     - minor
+     - The sequences bench writes the opposite value into rows 5 and 10 and reads each in the next cycle, and
+       writes row 4 right after a read of row 3.
+     - row ``sequences``
+
+3 Kit rules measured by the project
+===================================
+
+The specification asks for an own-script measurement of two kit rules, the latch-up tie distance (LU.b) and the
+wide-metal spacing (M1.e and M2.e). Both are rules of the kit's KLayout deck, which signoff's drc runs on the
+drawn array, and the project writes no check that signoff makes. The script is therefore not written, and these
+two rules are judged only by the kit's deck.

@@ -23,7 +23,28 @@ transistor core (rawhide_core). One row is one word, so there is no column multi
              \--------- RWL_LOW (replica word line low) --> pch_driver, wde_driver
 ```
 
-## 2 Results
+## 2 Ports and operation
+
+The macro has the ports in the table below. Inputs are sampled on the rising edge of CLK.
+
+| port | direction | edge or level | function |
+|---|---|---|---|
+| CLK | in | rising edge | clock, 40 MHz, 50 % duty |
+| RST_N | in | low level, asynchronous | reset of the controller; accesses resume at the third rising edge after it rises |
+| RET | in | high level, synchronised | retention: precharge off, bitlines float, strobes ignored |
+| RD, WR | in | rising edge | read and write strobes; WR wins when both are high |
+| A[3:0] | in | rising edge | word address |
+| D[15:0] | in | rising edge | write data |
+| Q[15:0] | out | | read data, held by the SR latches until the next read |
+| VDD, VSS | supply | | 0.9 V to 1.32 V in operation, 0.7 V in retention |
+
+RET passes two flops clocked by CLK before it acts. The two rising edges after RET rises still accept a strobe,
+and such an access completes normally. CLK must then stop low, and only then may VDD fall to 0.7 V. VDD must be
+back at 0.9 V or more before RET falls. After RET falls, the first two rising edges accept no strobe, the
+bitlines precharge in the cycle that the second one starts, and the third rising edge is the first access. RET may change at any
+time relative to CLK.
+
+## 3 Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models. The run that made them is `.ci/run` of 2026-12-25 on a fresh clone of commit 5c9e61f, which runs
@@ -65,9 +86,9 @@ bench and flow are not built yet. signoff/pending lists them with every other pa
 (layout and extraction, planted faults, datasheet, porting note, and the project's sense-margin and
 read-timing benches).
 
-## 3 Use
+## 4 Use
 
-A fresh machine needs the tools named in section 4. The main job, the pattern test of the whole macro at the
+A fresh machine needs the tools named in section 5. The main job, the pattern test of the whole macro at the
 typical corner (1.2 V, 27 C, 40 MHz), is run by
 
     make pattern
@@ -81,16 +102,16 @@ signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/
 and reason.
 
 A block bench of benches/blocks/ runs alone at one corner with `make block BENCH=name CORNER=corner`
-(signoff/blocks.toml lists them); it prints figures for the design notes and judges no row.
+(benches/blocks/blocks.toml lists them); it prints figures for the design notes and judges no row.
 
-## 4 Tools
+## 5 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
 specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, GNU make, a C++ compiler and
 Python 3 with numpy, scipy and pytest (requirements.txt). `.ci/run` installs what is missing and runs
 `make check`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 The table below lists the folders.
 
