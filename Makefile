@@ -7,7 +7,7 @@ CONFIG  := signoff/rawhide.toml
 
 .PHONY: all tables netlists stimulus check test signoff pattern block clean
 
-all: tables netlists stimulus cosim
+all: tables netlists stimulus cosim layout
 
 # Generated sources
 tables:
@@ -20,6 +20,7 @@ stimulus:
 	$(PYTHON) scripts/rawhide_pattern.py
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # Checks
 test:
@@ -28,7 +29,7 @@ test:
 signoff: netlists stimulus cosim
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+check: test signoff signoff-array
 
 pattern: netlists stimulus cosim
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt

@@ -59,15 +59,6 @@ def sram_array():
     for column in range(COLUMNS):
         lines.append(f"XP{column} BL{column} BR{column} PCH_N VDD precharge")
 
-    lines += ["", f"* Wire loads, Metal2 estimate ({BITLINE_FF:.1f} fF a bitline, {WORDLINE_FF:.1f} fF a row line)"]
-    for column in range(COLUMNS):
-        lines.append(f"CW_BL{column} BL{column} VSS {BITLINE_FF:.1f}f")
-        lines.append(f"CW_BR{column} BR{column} VSS {BITLINE_FF:.1f}f")
-    for row in range(ROWS):
-        lines.append(f"CW_WL{row} WL{row} VSS {WORDLINE_FF:.1f}f")
-        lines.append(f"CW_WWL{row} WWL{row} VSS {WORDLINE_FF:.1f}f")
-    lines.append(f"CW_RWWL RWWL VSS {WORDLINE_FF:.1f}f")
-    lines.append(f"CW_PCH_N PCH_N VSS {WORDLINE_FF:.1f}f")
     lines += [".ends sram_array", ""]
     return "\n".join(lines)
 
@@ -85,6 +76,18 @@ def rawhide_core():
                    "RWWL", "PCH_N", "VDD", "VSS", "sram_array"])
     lines += wrap(["XDEC", *bus("A", 4), "WLE", "WWLE", *bus("WL", ROWS), *bus("WWL", ROWS), "VDD", "VSS",
                    "row_decoder"])
+
+    # The drawn array carries no wire loads, so that it matches its layout; these
+    # stand in for them until its extracted netlist is simulated in their place.
+    lines += ["", f"* Array wire loads, Metal2 estimate ({BITLINE_FF:.1f} fF a bitline, {WORDLINE_FF:.1f} fF a row line)"]
+    for column in range(COLUMNS):
+        lines.append(f"CW_BL{column} BL{column} VSS {BITLINE_FF:.1f}f")
+        lines.append(f"CW_BR{column} BR{column} VSS {BITLINE_FF:.1f}f")
+    for row in range(ROWS):
+        lines.append(f"CW_WL{row} WL{row} VSS {WORDLINE_FF:.1f}f")
+        lines.append(f"CW_WWL{row} WWL{row} VSS {WORDLINE_FF:.1f}f")
+    lines.append(f"CW_RWWL RWWL VSS {WORDLINE_FF:.1f}f")
+    lines.append(f"CW_PCH_N PCH_N VSS {WORDLINE_FF:.1f}f")
 
     lines += ["", "* Timing and enable drivers"]
     lines.append("XTIMER WLE SNE RWWL SAE RWL_LOW VDD VSS sense_timer")
