@@ -5,6 +5,7 @@
 """Write build/gds/sram_array.gds: bitcells, replica row, precharge row and ties."""
 
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
@@ -29,18 +30,18 @@ TEXT_M2  = (10, 25)
 # ----------------------------------------------------------------------------
 # Pitches (um)
 # ----------------------------------------------------------------------------
-HALF_WIDTH   = 1.75                 # half cell, bitline edge to cell centre
-CELL_WIDTH   = 2 * HALF_WIDTH
-CELL_HEIGHT  = 3.065
+HALF_WIDTH       = 1.75           # bitline edge to cell centre
+CELL_WIDTH       = 2 * HALF_WIDTH
+CELL_HEIGHT      = 3.065
 PRECHARGE_HEIGHT = 1.80
-TIE_HEIGHT   = 1.55
-CONTACT      = 0.16
-VIA          = 0.19
+TIE_HEIGHT       = 1.55
+CONTACT          = 0.16
+VIA              = 0.19
 
-# Bitline and via positions, from the cell's left edge
-BITLINE_X    = 0.56
-BITLINE_WIDTH = 0.20
-BITLINE_VIA_Y = 0.825
+# Bitlines, from the cell's left edge
+BITLINE_X        = 0.56
+BITLINE_WIDTH    = 0.20
+BITLINE_VIA_Y    = 0.825
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -51,6 +52,8 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+# Port labels go in the top cell, on the port's own metal: lvs ignores text in
+# a subcell or on the TEXT layer.
 def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
@@ -110,7 +113,7 @@ def mirrored_pair(name, half):
     """Left half as drawn, right half mirrored about the cell centre."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(half, (0, 0)))
-    cell.add(gdstk.Reference(half, (CELL_WIDTH, 0), rotation=3.141592653589793, x_reflection=True))
+    cell.add(gdstk.Reference(half, (CELL_WIDTH, 0), rotation=math.pi, x_reflection=True))
     return cell
 
 
