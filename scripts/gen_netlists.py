@@ -10,12 +10,10 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Estimated Metal2 loads, 0.1 fF/um over a 4.0 um x 2.0 um cell pitch
+# Estimated Metal2 loads of the column-wide enables, 0.1 fF/um over the drawn 3.5 um column pitch
 WIRE_FF_PER_UM = 0.1
-CELL_X_UM = 4.0
-CELL_Y_UM = 2.0
-BITLINE_FF = WIRE_FF_PER_UM * CELL_Y_UM * ROWS
-WORDLINE_FF = WIRE_FF_PER_UM * CELL_X_UM * COLUMNS
+COLUMN_PITCH_UM = 3.5
+ENABLE_FF = WIRE_FF_PER_UM * COLUMN_PITCH_UM * COLUMNS
 
 RULE = "* " + "=" * 76
 
@@ -77,17 +75,8 @@ def rawhide_core():
     lines += wrap(["XDEC", *bus("A", 4), "WLE", "WWLE", *bus("WL", ROWS), *bus("WWL", ROWS), "VDD", "VSS",
                    "row_decoder"])
 
-    # The drawn array carries no wire loads, so that it matches its layout; these
-    # stand in for them until its extracted netlist is simulated in their place.
-    lines += ["", f"* Array wire loads, Metal2 estimate ({BITLINE_FF:.1f} fF a bitline, {WORDLINE_FF:.1f} fF a row line)"]
-    for column in range(COLUMNS):
-        lines.append(f"CW_BL{column} BL{column} VSS {BITLINE_FF:.1f}f")
-        lines.append(f"CW_BR{column} BR{column} VSS {BITLINE_FF:.1f}f")
-    for row in range(ROWS):
-        lines.append(f"CW_WL{row} WL{row} VSS {WORDLINE_FF:.1f}f")
-        lines.append(f"CW_WWL{row} WWL{row} VSS {WORDLINE_FF:.1f}f")
-    lines.append(f"CW_RWWL RWWL VSS {WORDLINE_FF:.1f}f")
-    lines.append(f"CW_PCH_N PCH_N VSS {WORDLINE_FF:.1f}f")
+    # The array's own wiring comes from its extracted layout, so no estimate is
+    # added for its bitlines and row lines here.
 
     lines += ["", "* Timing and enable drivers"]
     lines.append("XTIMER WLE SNE RWWL SAE RWL_LOW VDD VSS sense_timer")
@@ -102,7 +91,7 @@ def rawhide_core():
 
     lines += ["", f"* Wire loads of the column-wide enables, Metal2 estimate"]
     for net in ("SAE", "WDE", "WDE_N"):
-        lines.append(f"CW_{net} {net} VSS {WORDLINE_FF:.1f}f")
+        lines.append(f"CW_{net} {net} VSS {ENABLE_FF:.1f}f")
     lines += [".ends rawhide_core", ""]
     return "\n".join(lines)
 
