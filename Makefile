@@ -47,7 +47,8 @@ CROSSING_BENCHES := controller_tb pch_driver_tb row_decoder_tb sense_amp_tb sens
 CROSSINGS        := ss ff:vdd=0.9 ff:vdd=0.7 ss_bcs ff_wcs
 JOBS             ?= 2
 crossings: netlists cosim
-	rm -rf build/crossings && mkdir -p build/crossings
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do rm -rf build/crossings/$${bench}_*; done; rm -f build/crossings/failed.txt
 	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
 	xargs -P $(JOBS) -n 2 sh -c 'corner=$${1%%:*}; at=$${1#$$corner}; at=$${at#:}; \
 	    $(SIGNOFF) sim benches/blocks/crossings.toml $$0 --corner $$corner $${at:+--at $$at} -j 1 \

@@ -119,6 +119,30 @@ The precharge devices are larger than they need to be: a written bitline is back
 0.66 ns at ss against the 5 ns target (a scratch bench of the cell work). They were left as they are, so the
 timing that the other blocks were sized on does not move, and are to be reduced with the corner work.
 
+1.14 First DRC of the drawn array
+---------------------------------
+
+The first ``signoff run signoff/rawhide_array.toml`` failed three kit rules. The 0.30 x 0.30 um Activ of the
+precharge row's NWell tie was under the minimum area (Act.d) and is now 0.30 x 0.45 um. The PCH_N contact sat
+on the 0.20 um poly bus without a pad, so its enclosure was 0.02 um against 0.07 um (Cnt.d), and a 0.30 um
+poly pad was added. The two Via1 of each supply strap were 0.21 um apart against 0.22 um (V1.b) and are now
+0.5 um apart.
+
+1.15 Write driver bench stopped at ff and 1.32 V
+-----------------------------------------------
+
+At the crossing of fast transistors, 1.32 V and 85 C with the passives at their slow extreme, write_driver_tb
+stopped 3 ns into the run with "timestep too small" at the inner node of the kit buffer that drives D, while
+nothing switched. The bench drove its buffers straight from ideal sources. A 100 ohm source resistance in front
+of each buffer let the same run through (``signoff sim benches/blocks/crossings.toml write_driver_tb --corner
+ff_wcs``), with the same write times at ss as before to 1 ps.
+
+1.16 Sense timer bench after the replica row moved
+--------------------------------------------------
+
+Once the replica row became a row of the array (review R15), sense_timer_tb still probed the timer's inner node
+xtimer.rwwl and every crossing run failed its measures. The bench now probes the array port RWWL.
+
 2 Run time
 ==========
 

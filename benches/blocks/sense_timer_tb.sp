@@ -359,7 +359,7 @@ XSA15 BL15 BR15 SAE OUTP15 OUTN15 VDD 0 sense_amp
 * Measurements
 * ----------------------------------------------------------------------------
 .save v(VDD) v(WLE) v(SNE) v(SAE) v(PCH_N) v(RWL_LOW) v(WDE) v(WDE_N)
-.save v(xtimer.rwwl) v(BL0) v(BR0) v(WL5) v(WL10) v(WWL10)
+.save v(rwwl) v(BL0) v(BR0) v(WL5) v(WL10) v(WWL10)
 .tran 100p 72n
 
 .control
@@ -407,7 +407,7 @@ foreach cycle 1 2
   end
 end
 let delay = -1
-meas tran delay trig v(wle) val=$&half rise=1 targ v(xtimer.rwwl) val=$&high rise=1
+meas tran delay trig v(wle) val=$&half rise=1 targ v(rwwl) val=$&high rise=1
 if delay < 0
   let failed = failed + 1
 end
@@ -441,8 +441,8 @@ let twlefall = -1
 meas tran twl5 when v(wl5)=$&low fall=1
 meas tran twl10 when v(wl10)=$&low fall=1
 meas tran twwl10 when v(wwl10)=$&low fall=1
-meas tran trep1 when v(xtimer.rwwl)=$&low fall=1
-meas tran trep2 when v(xtimer.rwwl)=$&low fall=2
+meas tran trep1 when v(rwwl)=$&low fall=1
+meas tran trep2 when v(rwwl)=$&low fall=2
 meas tran tpch1 when v(pch_n)=$&high fall=1
 meas tran tpch2 when v(pch_n)=$&high fall=2
 meas tran twde when v(wde)=$&high fall=1

@@ -21,12 +21,20 @@ VWDEN    WDEN_SOURCE  0 PWL(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd} 25n {vdd} 
 VWL      WL_SOURCE    0 PWL(0 0 5n 0 5.1n {vdd} 14n {vdd} 14.1n 0 25n 0 25.1n {vdd} 34n {vdd} 34.1n 0)
 VPCHN    PCHN_SOURCE  0 PWL(0 0 4.9n 0 5n {vdd} 15.2n {vdd} 15.3n 0 24.9n 0 25n {vdd} 35.2n {vdd} 35.3n 0)
 
-XBUFD    D      D_SOURCE    VDD 0 sg13g2_buf_2
-XBUFWDE  WDE    WDE_SOURCE  VDD 0 sg13g2_buf_2
-XBUFWDEN WDE_N  WDEN_SOURCE VDD 0 sg13g2_buf_2
-XBUFWL   WL     WL_SOURCE   VDD 0 sg13g2_buf_2
-XBUFWWL  WWL    WL_SOURCE   VDD 0 sg13g2_buf_2
-XBUFPCH  PCH_N  PCHN_SOURCE VDD 0 sg13g2_buf_2
+* Source resistance into each buffer. Driven straight from the sources, the
+* data buffer stopped with a too-small timestep at ff, 1.32 V, 85 C.
+RD       D_SOURCE     D_IN        100
+RWDE     WDE_SOURCE   WDE_IN      100
+RWDEN    WDEN_SOURCE  WDEN_IN     100
+RWL      WL_SOURCE    WL_IN       100
+RPCHN    PCHN_SOURCE  PCHN_IN     100
+
+XBUFD    D      D_IN        VDD 0 sg13g2_buf_2
+XBUFWDE  WDE    WDE_IN      VDD 0 sg13g2_buf_2
+XBUFWDEN WDE_N  WDEN_IN     VDD 0 sg13g2_buf_2
+XBUFWL   WL     WL_IN       VDD 0 sg13g2_buf_2
+XBUFWWL  WWL    WL_IN       VDD 0 sg13g2_buf_2
+XBUFPCH  PCH_N  PCHN_IN     VDD 0 sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
 * Column
