@@ -9,6 +9,9 @@
 
 .options method=gear klu
 
+* The XSPICE bridges make ngspice force trtol to 1, so a trtol option has no
+* effect here. Only 'set xtrtol' changes it, and 7 moved clk_to_q by 8 % at ss.
+
 * The print step also caps the internal step, so it is kept at 0.5 ns to let the
 * solver stride through the quiet part of each cycle.
 .save i(VDD)
