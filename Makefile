@@ -18,6 +18,7 @@ netlists:
 
 stimulus:
 	$(PYTHON) scripts/rawhide_pattern.py
+	$(PYTHON) scripts/read_timing_check.py --stimulus tests/cases
 
 include mk/cosim.mk
 

@@ -1,0 +1,281 @@
+sense margin of one column
+* ============================================================================
+* sense_margin.sp  Bitline split at SAE against sense amplifier offset
+* ============================================================================
+.include $ROOT/cells/st2_half.sp
+.include $ROOT/cells/st2_cell.sp
+.include $ROOT/cells/replica_cell.sp
+.include $ROOT/cells/precharge.sp
+.include $ROOT/cells/row_decoder.sp
+.include $ROOT/cells/sense_timer.sp
+.include $ROOT/cells/pch_driver.sp
+.include $ROOT/cells/wde_driver.sp
+.include $ROOT/cells/write_driver.sp
+.include $ROOT/cells/sense_amp.sp
+.include $ROOT/cells/sr_latch.sp
+
+* A 1 Tohm shunt on every node keeps the floating stack nodes of the cells
+* solvable at -40 C, where the run otherwise stalls. It adds at most 1 pA.
+* A relative tolerance of 1e-3 moved SAE by 0.2 ns and the split by 50 mV at
+* ss, 1e-4 is within 5 mV of 1e-5.
+.options method=gear reltol=1e-4 rshunt=1e12 klu noopiter
+
+* ----------------------------------------------------------------------------
+* Supply and controller outputs
+* ----------------------------------------------------------------------------
+VDD VDD 0 {vdd}
+
+* Write 1 into row 0 from 2 ns and read it from 27 ns, enables high for the
+* 12.5 ns CLK-high phase of a 25 ns cycle. WLE reaches the decoder and the
+* sense timer through one kit buffer each, because the timer's stays high after
+* the read: the replica row stays up, precharge stays off, and every SNE pulse
+* from 43 ns fires SAE with every word line low for the offset search.
+VPCH    PCH_SOURCE        0 PWL(0n {vdd} 2n {vdd} 2.1n 0 14.5n 0 14.6n {vdd} 27n {vdd} 27.1n 0)
+VWLER   WLE_ROW_SOURCE    0 PWL(0n 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0 27n 0 27.1n {vdd} 39.5n {vdd} 39.6n 0)
+VWLET   WLE_TIMER_SOURCE  0 PWL(0n 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0 27n 0 27.1n {vdd})
+VSNE    SNE_SOURCE        0 PWL(0n 0 27n 0 27.1n {vdd} 39.5n {vdd} 39.6n 0
++                               43n 0 43.1n {vdd} 45.5n {vdd} 45.6n 0 48n 0 48.1n {vdd} 50.5n {vdd} 50.6n 0
++                               53n 0 53.1n {vdd} 55.5n {vdd} 55.6n 0 58n 0 58.1n {vdd} 60.5n {vdd} 60.6n 0
++                               63n 0 63.1n {vdd} 65.5n {vdd} 65.6n 0 68n 0 68.1n {vdd} 70.5n {vdd} 70.6n 0)
+VWRITE  WRITE_SOURCE      0 PWL(0n 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0)
+VD      D_SOURCE          0 {vdd}
+
+XBUFPCH   PCH       PCH_SOURCE        VDD 0 sg13g2_buf_2
+XBUFWLER  WLE_ROW   WLE_ROW_SOURCE    VDD 0 sg13g2_buf_2
+XBUFWLET  WLE_TIMER WLE_TIMER_SOURCE  VDD 0 sg13g2_buf_2
+XBUFSNE   SNE       SNE_SOURCE        VDD 0 sg13g2_buf_2
+XBUFWWLE  WWLE      WRITE_SOURCE      VDD 0 sg13g2_buf_2
+XBUFWDE   WDE_IN    WRITE_SOURCE      VDD 0 sg13g2_buf_2
+XBUFD     D         D_SOURCE          VDD 0 sg13g2_buf_2
+
+* offset source, connected through 1 kohm only after the read
+VOFFBL  OFFSET_BL  0 {vdd}
+VOFFBR  OFFSET_BR  0 {vdd}
+ROFFBL  OFFSET_BL  BL 1e12
+ROFFBR  OFFSET_BR  BR 1e12
+
+* ----------------------------------------------------------------------------
+* Row path of the decoder, address 0
+* ----------------------------------------------------------------------------
+* The address is held, so only the enable delays, the row gates and the
+* drivers of row 0 switch. The other 15 row gates on each delayed enable are
+* gate loads, and the other rows' word lines are held at VSS.
+XWLEDELAY  WLE_ROW WLE_DELAYED  VDD 0 decoder_enable_delay
+XWWLEDELAY WWLE    WWLE_DELAYED VDD 0 decoder_enable_delay
+CW_WLE     WLE_DELAYED  0 3.2f
+CW_WWLE    WWLE_DELAYED 0 3.2f
+XWLGATE    VDD VDD WLE_DELAYED  WL0_N  VDD 0 decoder_row_nand3
+XWWLGATE   VDD VDD WWLE_DELAYED WWL0_N VDD 0 decoder_row_nand3
+XWLGATESN  0   WLE_DELAYED  0   0   sg13_lv_nmos w=13.5u l=0.13u ; 15 C inputs, NMOS
+XWLGATESP  VDD WLE_DELAYED  VDD VDD sg13_lv_pmos w=7.50u l=0.13u ; 15 C inputs, PMOS
+XWWLGATESN 0   WWLE_DELAYED 0   0   sg13_lv_nmos w=13.5u l=0.13u ; as XWLGATESN
+XWWLGATESP VDD WWLE_DELAYED VDD VDD sg13_lv_pmos w=7.50u l=0.13u ; as XWLGATESP
+XWLDRIVE   WL0_N  WL0  VDD 0 decoder_wl_driver
+XWWLDRIVE  WWL0_N WWL0 VDD 0 decoder_wwl_driver
+CW_WL0     WL0  0 6.4f
+CW_WWL0    WWL0 0 6.4f
+
+* ----------------------------------------------------------------------------
+* Loads of the other 15 columns
+* ----------------------------------------------------------------------------
+* Gate loads only, one device of the summed width for each terminal level:
+* NF and AX of the row's cells, the sense amplifiers' tails and resets on SAE,
+* the write drivers' enables and the precharge devices.
+XNFHIGH    VDD WL0          VDD 0   sg13_lv_nmos w=2.25u l=0.13u ; 15 NF, 1 side
+XNFLOW     0   WL0          0   0   sg13_lv_nmos w=2.25u l=0.13u ; 15 NF, 0 side
+XAXHIGH    VDD WWL0         VDD 0   sg13_lv_nmos w=4.50u l=0.20u ; 15 AX, 1 side
+XAXLOW     0   WWL0         0   0   sg13_lv_nmos w=4.50u l=0.20u ; 15 AX, 0 side
+XSATAIL    0   SAE          0   0   sg13_lv_nmos w=7.50u l=0.30u ; 15 tails
+XSARESET   VDD SAE          VDD VDD sg13_lv_pmos w=13.5u l=0.13u ; 15 x 4 resets
+XWDENABLE  0   WDE          0   0   sg13_lv_nmos w=30.0u l=0.13u ; 15 x 2 NMOS enables
+XWDENABLN  VDD WDE_N        VDD VDD sg13_lv_pmos w=18.0u l=0.13u ; 15 x 2 PMOS enables
+XPRELOAD   VDD PCH_N        VDD VDD sg13_lv_pmos w=18.0u l=0.20u ; 15 x 2 precharge
+XEQLOAD    VDD PCH_N        VDD VDD sg13_lv_pmos w=9.00u l=0.13u ; 15 equalizers
+
+* ----------------------------------------------------------------------------
+* Column
+* ----------------------------------------------------------------------------
+XCELL0  BL BR WL0  WWL0  VDD 0 st2_cell
+XCELL1  BL BR 0 0 VDD 0 st2_cell
+XCELL2  BL BR 0 0 VDD 0 st2_cell
+XCELL3  BL BR 0 0 VDD 0 st2_cell
+XCELL4  BL BR 0 0 VDD 0 st2_cell
+XCELL5  BL BR 0 0 VDD 0 st2_cell
+XCELL6  BL BR 0 0 VDD 0 st2_cell
+XCELL7  BL BR 0 0 VDD 0 st2_cell
+XCELL8  BL BR 0 0 VDD 0 st2_cell
+XCELL9  BL BR 0 0 VDD 0 st2_cell
+XCELL10 BL BR 0 0 VDD 0 st2_cell
+XCELL11 BL BR 0 0 VDD 0 st2_cell
+XCELL12 BL BR 0 0 VDD 0 st2_cell
+XCELL13 BL BR 0 0 VDD 0 st2_cell
+XCELL14 BL BR 0 0 VDD 0 st2_cell
+XCELL15 BL BR 0 0 VDD 0 st2_cell
+XPRE    BL BR PCH_N VDD precharge
+CW_BL   BL 0 3.2f
+CW_BR   BR 0 3.2f
+
+XWD     D WDE WDE_N BL BR VDD 0 write_driver
+XSA     BL BR SAE OUTP OUTN VDD 0 sense_amp
+XSR     OUTN OUTP Q VDD 0 sr_latch
+XBUFQ   QLOAD Q VDD 0 sg13g2_buf_2
+
+* ----------------------------------------------------------------------------
+* Timer, replica row and enable drivers
+* ----------------------------------------------------------------------------
+XTIMER  WLE_TIMER SNE RWWL SAE RWL_LOW VDD 0 sense_timer
+XREP0   RWWL VDD 0 replica_cell
+XREP1   RWWL VDD 0 replica_cell
+XREP2   RWWL VDD 0 replica_cell
+XREP3   RWWL VDD 0 replica_cell
+XREP4   RWWL VDD 0 replica_cell
+XREP5   RWWL VDD 0 replica_cell
+XREP6   RWWL VDD 0 replica_cell
+XREP7   RWWL VDD 0 replica_cell
+XREP8   RWWL VDD 0 replica_cell
+XREP9   RWWL VDD 0 replica_cell
+XREP10  RWWL VDD 0 replica_cell
+XREP11  RWWL VDD 0 replica_cell
+XREP12  RWWL VDD 0 replica_cell
+XREP13  RWWL VDD 0 replica_cell
+XREP14  RWWL VDD 0 replica_cell
+XREP15  RWWL VDD 0 replica_cell
+CW_RWWL RWWL 0 6.4f
+
+XPCH    PCH RWL_LOW PCH_N VDD 0 pch_driver
+XWDE    WDE_IN RWL_LOW WDE WDE_N VDD 0 wde_driver
+
+* wire loads of the column-wide enables
+CW_SAE   SAE   0 6.4f
+CW_WDE   WDE   0 6.4f
+CW_WDE_N WDE_N 0 6.4f
+CW_PCH_N PCH_N 0 6.4f
+
+* ----------------------------------------------------------------------------
+* Stored data
+* ----------------------------------------------------------------------------
+* Every cell of the column holds 0, so the read of the 1 written into row 0
+* sees the leakage of 15 cells on the bitline that must stay high. The output
+* latch starts at 0, so a read that fails leaves Q low.
+.ic v(xcell0.q)=0  v(xcell0.qb)={vdd}  v(xcell1.q)=0  v(xcell1.qb)={vdd}
+.ic v(xcell2.q)=0  v(xcell2.qb)={vdd}  v(xcell3.q)=0  v(xcell3.qb)={vdd}
+.ic v(xcell4.q)=0  v(xcell4.qb)={vdd}  v(xcell5.q)=0  v(xcell5.qb)={vdd}
+.ic v(xcell6.q)=0  v(xcell6.qb)={vdd}  v(xcell7.q)=0  v(xcell7.qb)={vdd}
+.ic v(xcell8.q)=0  v(xcell8.qb)={vdd}  v(xcell9.q)=0  v(xcell9.qb)={vdd}
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)=0 v(xcell11.qb)={vdd}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)=0 v(xcell13.qb)={vdd}
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)=0 v(xcell15.qb)={vdd}
+.ic v(xsr.state)=0 v(xsr.stateb)={vdd}
+
+.save v(VDD) v(BL) v(BR) v(SAE) v(OUTP) v(OUTN) v(Q) v(WL0)
+
+.control
+set num_threads=1
+set failed = 0
+
+* ----------------------------------------------------------------------------
+* Write and read
+* ----------------------------------------------------------------------------
+* The run stops after the read, once WL0 is low, to connect the offset source.
+stop when time > 41n
+tran 0.5n 71.5n
+let supply = vecmax(v(vdd))
+let half = supply/2
+set half_value = $&half
+
+let tsae = -1
+let bl_at_sae = -1
+let br_at_sae = -1
+let q_end = -1
+let wl_low = -1
+meas tran tsae when v(sae)=$&half td=26n rise=1
+if tsae > 0
+  meas tran bl_at_sae find v(bl) at=$&tsae
+  meas tran br_at_sae find v(br) at=$&tsae
+end
+meas tran q_end find v(q) at=39n
+meas tran wl_low when v(wl0)=0.05 td=39.5n fall=1
+if tsae < 0 or bl_at_sae < 0 or br_at_sae < 0
+  echo error: SAE never rose in the read, or the bitlines were not found at it
+  set failed = 1
+end
+if q_end < 0
+  echo error: Q was not found at the end of the read
+  set failed = 1
+end
+if wl_low < 0 or wl_low > 41n
+  echo error: WL0 was still high when the offset source was connected
+  set failed = 1
+end
+let split = abs(bl_at_sae - br_at_sae)
+let common_level = supply - 0.05
+let wrong = q_end lt 0.8*supply
+set split_value = $&split
+set common_value = $&common_level
+set read_errors = $&wrong
+
+* ----------------------------------------------------------------------------
+* Offset search
+* ----------------------------------------------------------------------------
+* Bisection of the BL - BR difference at which BL starts to win, one SNE
+* pulse a step, with the bitlines 50 mV below VDD as halfway through a read.
+* Each step is judged by the sign of OUTP - OUTN just before SNE falls, because
+* the losing output dips to about half VDD before it recovers. The next
+* difference is set after SAE has fallen. Ending at either end of the bracket
+* means the offset may lie outside it, so no figure is given.
+set low = -0.064
+set high = 0.064
+set low_moved = 0
+set high_moved = 0
+alter @roffbl[resistance] = 1e3
+alter @roffbr[resistance] = 1e3
+let sample_at = 45.4e-9
+let stop_at = 46e-9
+repeat 6
+  let middle = ($low + $high)/2
+  let level_bl = $common_value + middle/2
+  let level_br = $common_value - middle/2
+  alter @voffbl[dc] = $&level_bl
+  alter @voffbr[dc] = $&level_br
+  delete all
+  stop when time > $&stop_at
+  resume
+  let outn_end = -1
+  let outp_end = -1
+  meas tran outn_end find v(outn) at=$&sample_at
+  meas tran outp_end find v(outp) at=$&sample_at
+  if outn_end < 0 or outp_end < 0
+    set failed = 1
+  end
+  if outn_end < outp_end
+    set high = $&middle
+    set high_moved = 1
+  else
+    set low = $&middle
+    set low_moved = 1
+  end
+  let sample_at = sample_at + 5e-9
+  let stop_at = stop_at + 5e-9
+end
+if $low_moved = 0 or $high_moved = 0
+  echo error: the offset lies at or outside the 128 mV bracket
+  set failed = 1
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+if $failed = 1
+  echo error: sense margin not measured
+else
+  let split_mv = $split_value*1e3
+  let offset_mv = ($low + $high)/2*1e3
+  let margin_mv = split_mv - abs(offset_mv)
+  echo split_mv = $&split_mv
+  echo offset_mv = $&offset_mv
+  echo margin_mv = $&margin_mv
+  echo read_errors = $read_errors
+end
+rusage all
+.endc
+.end
