@@ -183,6 +183,7 @@ let supply = vecmax(v(vdd))
 let half = supply/2
 set half_value = $&half
 
+* A measure that fails leaves its vector at -1.
 let tsae = -1
 let bl_at_sae = -1
 let br_at_sae = -1
@@ -195,11 +196,11 @@ if tsae > 0
 end
 meas tran q_end find v(q) at=39n
 meas tran wl_low when v(wl0)=0.05 td=39.5n fall=1
-if tsae < 0 or bl_at_sae < 0 or br_at_sae < 0
+if tsae < 0 or bl_at_sae < -0.5 or br_at_sae < -0.5
   echo error: SAE never rose in the read, or the bitlines were not found at it
   set failed = 1
 end
-if q_end < 0
+if q_end < -0.5
   echo error: Q was not found at the end of the read
   set failed = 1
 end
@@ -244,7 +245,7 @@ repeat 6
   let outp_end = -1
   meas tran outn_end find v(outn) at=$&sample_at
   meas tran outp_end find v(outp) at=$&sample_at
-  if outn_end < 0 or outp_end < 0
+  if outn_end < -0.5 or outp_end < -0.5
     set failed = 1
   end
   if outn_end < outp_end
