@@ -1,4 +1,4 @@
-* read_timing  One write and two reads through the whole macro
+* read_timing  Two writes and two reads through the whole macro
 * ============================================================================
 * read_timing.sp  Whole-macro read access, cut to the cycles that matter
 * ============================================================================
@@ -10,8 +10,8 @@
 .options method=gear klu
 
 * The print step also caps the internal step, as in the pattern bench.
-* 6 cycles, to the rising edge after the last
-.tran 0.5n 155n
+* 7 cycles, to the rising edge after the last
+.tran 0.5n 180n
 
 .control
 set num_threads=1

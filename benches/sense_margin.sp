@@ -72,8 +72,8 @@ XWWLGATESN 0   WWLE_DELAYED 0   0   sg13_lv_nmos w=13.5u l=0.13u ; as XWLGATESN
 XWWLGATESP VDD WWLE_DELAYED VDD VDD sg13_lv_pmos w=7.50u l=0.13u ; as XWLGATESP
 XWLDRIVE   WL0_N  WL0  VDD 0 decoder_wl_driver
 XWWLDRIVE  WWL0_N WWL0 VDD 0 decoder_wwl_driver
-CW_WL0     WL0  0 6.4f
-CW_WWL0    WWL0 0 6.4f
+CW_WL0     WL0  0 6.9f
+CW_WWL0    WWL0 0 6.9f
 
 * ----------------------------------------------------------------------------
 * Loads of the other 15 columns
@@ -112,8 +112,9 @@ XCELL13 BL BR 0 0 VDD 0 st2_cell
 XCELL14 BL BR 0 0 VDD 0 st2_cell
 XCELL15 BL BR 0 0 VDD 0 st2_cell
 XPRE    BL BR PCH_N VDD precharge
-CW_BL   BL 0 3.2f
-CW_BR   BR 0 3.2f
+* wiring of the drawn array, largest extracted bitline (sram_array, C only)
+CW_BL   BL 0 9.8f
+CW_BR   BR 0 9.8f
 
 XWD     D WDE WDE_N BL BR VDD 0 write_driver
 XSA     BL BR SAE OUTP OUTN VDD 0 sense_amp
@@ -140,16 +141,16 @@ XREP12  RWWL VDD 0 replica_cell
 XREP13  RWWL VDD 0 replica_cell
 XREP14  RWWL VDD 0 replica_cell
 XREP15  RWWL VDD 0 replica_cell
-CW_RWWL RWWL 0 6.4f
+CW_RWWL RWWL 0 6.9f
 
 XPCH    PCH RWL_LOW PCH_N VDD 0 pch_driver
 XWDE    WDE_IN RWL_LOW WDE WDE_N VDD 0 wde_driver
 
 * wire loads of the column-wide enables
-CW_SAE   SAE   0 6.4f
-CW_WDE   WDE   0 6.4f
-CW_WDE_N WDE_N 0 6.4f
-CW_PCH_N PCH_N 0 6.4f
+CW_SAE   SAE   0 5.6f
+CW_WDE   WDE   0 5.6f
+CW_WDE_N WDE_N 0 5.6f
+CW_PCH_N PCH_N 0 9.8f
 
 * ----------------------------------------------------------------------------
 * Stored data

@@ -143,6 +143,28 @@ ff_wcs``), with the same write times at ss as before to 1 ps.
 Once the replica row became a row of the array (review R15), sense_timer_tb still probed the timer's inner node
 xtimer.rwwl and every crossing run failed its measures. The bench now probes the array port RWWL.
 
+1.17 Sense-margin bench, first cuts
+----------------------------------
+
+The bench reads one column with the timer under mismatch, then measures the same sense amplifier's offset
+(``signoff sim signoff/rawhide.toml sense_margin --corner ss``). Its first cut searched the offset with
+``alterparam`` and ``reset``, which parses the deck again (3.2 s) and solves a new operating point each time, so
+a sample took 61 s. One transient that stops with ``stop when``, changes the source with ``alter`` and resumes
+now keeps the mismatch draw and parses once. At the read's common mode (0.58 V at SAE) the StrongARM had not
+decided 1.3 ns after SNE at ss, so the offset is measured with the bitlines 50 mV below VDD, as in the
+sense_amp_offset block bench. The losing output dips to 0.39 to 0.45 V for over 1 ns at ss, so a decision is
+read from the sign of OUTP less OUTN 2.4 ns after SNE, not from one output crossing VDD/2. The decision takes
+1.9 ns at 32 mV of input and 3.1 ns at 1 mV at ss, a regeneration time constant of about 0.36 ns.
+
+The first cut also had 12.8 fF on each bitline and none of the other 15 sense amplifiers on SAE, which gave a
+split of 420 mV against 712 mV with the loads corrected. The relative tolerance moves SAE: the split was 468,
+434, 420 and 416 mV at reltol 1e-3, 3e-4, 1e-4 and 1e-5 (first-cut loads), so the bench keeps 1e-4. A reltol
+option set while the transient is stopped has no effect after ``resume``. The column's wire loads are now those
+of the extracted array (9.8 fF a bitline and PCH_N, 6.9 fF a word line).
+
+Both bitlines rise about 45 mV above VDD at ss when PCH_N releases, from the precharge devices' gate overlap.
+This is common mode and does not change the split.
+
 2 Run time
 ==========
 
@@ -254,3 +276,56 @@ integration has no five-corner coverage, so the committed settings stay. The tar
 run is not met after four recorded attempts, and it stays listed in signoff/pending with the best figure. Not
 tried: the floating stack nodes of idle cells at -40 C, and the two mismatch samples that stopped before the
 first clock edge.
+
+3 Drawn array
+=============
+
+layout/sram_array.py draws st2_half once and places it twice in st2_cell, the second copy mirrored about the
+cell centre, so the two halves match. The cell pitch is 3.50 um by 3.065 um (10.73 um2), and the array with
+its replica, precharge and tie rows covers 3,496 um2. Bitlines run on Metal2, word lines on poly and rails on
+Metal1. Q crosses to the other half on Metal2 and QB on Metal1, so the two storage nodes carry slightly
+different wiring (1.11 fF against 1.02 fF at row 0, column 0). From the bottom the rows are the precharge row,
+a tie row, rows 0 to 7, a tie row, rows 8 to 15, the replica row and a tie row, with odd rows mirrored. The
+replica cells use the same half with their inputs tied to the rails and their bitline stubs tied to VDD and
+VSS, off the column bitlines.
+
+The extracted wiring, capacitance only (``signoff extract``), is given in the table below against the estimate
+that the schematic carried before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - estimate before
+   * - BL, BR
+     - 8.7 to 9.8 fF
+     - 3.2 fF
+   * - WL
+     - 6.0 to 6.4 fF
+     - 6.4 fF
+   * - WWL, RWWL
+     - 6.7 to 6.9 fF
+     - 6.4 fF
+   * - PCH_N
+     - 9.8 fF
+     - 6.4 fF
+
+The bitlines carry three times the estimate, because Metal2 runs beside the neighbouring column's bitline over
+its whole length. The word lines are unstrapped poly, whose resistance the capacitance-only extraction leaves
+out. At the kit's 7 ohm a square, a WL 0.13 um wide over 56 um is about 3 kohm and a WWL 0.20 um wide about
+2 kohm, so the distributed delay (0.38 RC) is about 20 ps for a WL and 30 ps for a WWL with its 31 fF of AX
+gates, against the 1 ns given to the row driver and word line. The replica row has the same poly, so it tracks
+this delay as well.
+
+4 Leakage budget
+================
+
+The leakage row is met at ff, 0.7 V and 85 C with 234.3 nA on the extracted array (234.5 nA on the schematic)
+against 500 nA (``signoff run signoff/rawhide_array.toml``). That is 0.86 nA for each of the 272 cells,
+replica row included, with the precharge off and the bitlines floating. The plan's 1.3 nA for each cell assumed
+that floating bitlines remove the AX and NF paths of the 0 side. They do not remove the AX path, because in a
+checkerboard column the bitline is shared: current flows from the 1-side AX of half the cells, through the
+bitline, into the 0-side AX of the other half. By the estimate of review R17 that path carries about 60 % of
+the array leakage (not measured separately here), so a wider or shorter AX raises it directly. The replica row
+added 5 nA when it moved into the array (229 nA before on the same bench, CI run of commit 5c9e61f).

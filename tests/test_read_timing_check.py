@@ -41,8 +41,9 @@ def test_slowest_read_plus_reserve(tmp_path, capsys, delays, slowest):
 
 def test_sequence_changes_every_bit_and_address_bit():
     cycles = timing.read_timing_sequence()
-    assert [cycle.op for cycle in cycles] == ["idle"] * seq.IDLE_AT_START + ["write", "read", "read"]
-    written, other, again = cycles[-3:]
+    assert [cycle.op for cycle in cycles] == ["idle"] * seq.IDLE_AT_START + ["write", "write", "read", "read"]
+    first, written, other, again = cycles[-4:]
+    assert other.address == first.address and other.data == first.data
     assert again.address == written.address and again.data == written.data
     assert other.address ^ written.address == 0xF
     assert other.data ^ written.data == 0xFFFF
@@ -61,14 +62,18 @@ def test_wrong_bit_fails(tmp_path, capsys):
 
 
 # Stimulus
-def test_stimulus_holds_other_row_and_matches_the_deck(tmp_path):
+def test_stimulus_writes_both_rows_and_matches_the_deck(tmp_path):
+    cycles = timing.read_timing_sequence()
+    writes = {cycle.address: cycle.data for cycle in cycles if cycle.op == "write"}
+    reads = [(cycle.address, cycle.data) for cycle in cycles if cycle.op == "read"]
+    assert writes == {timing.OTHER_ROW: timing.OTHER_WORD, timing.WRITTEN_ROW: timing.WORD}
+    assert reads == [(timing.OTHER_ROW, timing.OTHER_WORD), (timing.WRITTEN_ROW, timing.WORD)]
+    assert timing.OTHER_WORD ^ timing.WORD == 0xFFFF and timing.OTHER_ROW ^ timing.WRITTEN_ROW == 0xF
     path = timing.write_stimulus(tmp_path)
     text = path.read_text()
-    stop = seq.rise_ns(len(timing.read_timing_sequence()))
+    assert ".ic" not in text
+    stop = seq.rise_ns(len(cycles))
     assert f".param t_stop={stop:.3f}n" in text
-    stored = re.findall(rf"\.ic v\(xcore\.xarray\.xr{timing.OTHER_ROW}c(\d+)\.q\)=(\S+)", text)
-    assert len(stored) == seq.BITS
-    assert sum(1 << int(bit) for bit, level in stored if level == "{vdd}") == timing.OTHER_WORD
     deck = (ROOT / "benches" / "read_timing.sp").read_text()
     assert re.search(rf"^\.tran 0\.5n {stop:g}n$", deck, re.MULTILINE)
 

@@ -97,12 +97,15 @@ and the tests, the Python tests followed by the whole sign-off, by
 
     make check
 
-`make check` ends in the verdict of `signoff run signoff/rawhide.toml`. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
+`make check` runs `signoff run signoff/rawhide.toml` (the macro, with the drawn array simulated from its
+extracted layout) and then `signoff run signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row
+of the drawn array). Each ends in its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
 and reason.
 
 A block bench of benches/blocks/ runs alone at one corner with `make block BENCH=name CORNER=corner`
 (benches/blocks/blocks.toml lists them); it prints figures for the design notes and judges no row.
+`make crossings` runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at
+0.9 V and at 0.7 V, passives against transistors), outside CI.
 
 ## 5 Tools
 
