@@ -21,6 +21,7 @@
 .control
 set num_threads=1
 run
+rusage all
 set wr_vecnames
 set wr_singlescale
 wrdata pattern.txt all

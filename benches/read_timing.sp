@@ -16,6 +16,7 @@
 .control
 set num_threads=1
 run
+rusage all
 set wr_vecnames
 set wr_singlescale
 wrdata read_timing.txt all

@@ -22,6 +22,7 @@
 .control
 set num_threads=1
 run
+rusage all
 
 * Eight cycles of write and read on rows 0 to 3, controller excluded
 meas tran idd_avg avg i(VDD) from=80n to=280n

@@ -329,3 +329,98 @@ checkerboard column the bitline is shared: current flows from the 1-side AX of h
 bitline, into the 0-side AX of the other half. By the estimate of review R17 that path carries about 60 % of
 the array leakage (not measured separately here), so a wider or shorter AX raises it directly. The replica row
 added 5 nA when it moved into the array (229 nA before on the same bench, CI run of commit 5c9e61f).
+
+5 Crossings of the ranges
+=========================
+
+Each block's shortest bench was run once at the crossings that the ranges allow, outside CI, with ``make
+crossings`` (benches/blocks/crossings.toml, one ngspice thread a run, the schematic blocks and the extracted
+array). Slow and cold is ss (0.9 V, -40 C). Fast and hot is ff at 85 C, at 0.9 V and at the retention supply
+of 0.7 V. The passives were set against the transistors in two corners, ss_bcs (ss transistors, fast
+passives) and ff_wcs (ff transistors at 1.32 V, slow passives). The table below gives the main figure of each
+bench. Every run completed and every bench did its job at every crossing, after the write driver bench was
+mended (1.15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - ss
+     - ff, 0.9 V
+     - ff, 0.7 V
+     - ss_bcs
+     - ff_wcs
+     - budget
+   * - controller_tb, CLK to WLE
+     - 0.28 ns
+     - 0.19 ns
+     - 0.27 ns
+     - 0.28 ns
+     - 0.14 ns
+     - 0.3 ns with the buffers
+   * - pch_driver_tb, precharge release
+     - 0.52 ns
+     - 0.26 ns
+     - 0.50 ns
+     - 0.52 ns
+     - 0.13 ns
+     -
+   * - row_decoder_tb, enable delay
+     - 1.04 ns
+     - 0.52 ns
+     - 1.02 ns
+     - 1.04 ns
+     - 0.25 ns
+     - 1.0 ns
+   * - sense_amp_tb, resolve 100 mV
+     - 0.41 ns
+     - 0.28 ns
+     - 0.42 ns
+     - 0.41 ns
+     - 0.18 ns
+     - 0.5 ns
+   * - sense_timer_tb, split at SAE
+     - 489 mV
+     - 535 mV
+     - 419 mV
+     - 489 mV
+     - 728 mV
+     -
+   * - sense_timer_tb, precharge gap
+     - 1.33 ns
+     - 0.61 ns
+     - 1.26 ns
+     - 1.33 ns
+     - 0.27 ns
+     - above 0.1 ns
+   * - sr_latch_tb, SAE to Q
+     - 1.46 ns
+     - 0.74 ns
+     - 1.29 ns
+     - 1.46 ns
+     - 0.41 ns
+     - 0.9 ns with the sense amplifier
+   * - wde_driver_tb, WDE release
+     - 0.75 ns
+     - 0.37 ns
+     - 0.71 ns
+     - 0.75 ns
+     - 0.19 ns
+     -
+   * - write_driver_tb, bitline to 10 %
+     - 0.40 ns
+     - 0.23 ns
+     - 0.46 ns
+     - 0.40 ns
+     - 0.12 ns
+     - 1.0 ns
+
+The controller block bench gave the same sequence at every crossing: the write with RET 100 ps before its edge
+stored address 5 with every address bit changed, no enable rose in retention, and precharge returned 45 ns
+after RET fell. The macro contains no kit resistor or capacitor, so the passive corners move nothing (ss_bcs
+equals ss to the last digit). At 0.7 V, which is a retention supply and not an operating one, every block
+still works, at about the speed of ss at 0.9 V.
+
+Two block budgets are missed at slow and cold, as at the first landing (1.13): the enable delay by 4 % and SAE
+to Q by 0.56 ns. The whole read stays at 4.8 ns against 8 ns (pattern and read_timing, extracted array), so
+neither is mended in this pass. Both stay listed in signoff/pending.
