@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff pattern block crossings clean
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings clean
 
 all: tables netlists stimulus cosim layout
 
@@ -30,7 +30,7 @@ test:
 signoff: netlists stimulus cosim
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff signoff-array
+check: test signoff signoff-array signoff-schematic
 
 pattern: netlists stimulus cosim
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
@@ -59,6 +59,10 @@ crossings: netlists cosim
 	cat build/crossings/summary.txt
 	@if [ -s build/crossings/failed.txt ]; then echo "crossings: these runs failed:"; \
 	    cat build/crossings/failed.txt; exit 1; fi
+
+# Schematic array against the leakage limit, with the pull-up bulk fault
+signoff-schematic: netlists
+	$(SIGNOFF) run signoff/rawhide_schematic.toml
 
 clean:
 	rm -rf build

@@ -165,6 +165,18 @@ of the extracted array (9.8 fF a bitline and PCH_N, 6.9 fF a word line).
 Both bitlines rise about 45 mV above VDD at ss when PCH_N releases, from the precharge devices' gate overlap.
 This is common mode and does not change the split.
 
+1.18 Pull-up bulk slip hidden by the extracted array
+---------------------------------------------------
+
+The planted slip ties the pull-up bulk of st2_half to VSS in the schematic. Once the macro configuration
+simulated the array from its extracted layout, the slip no longer reached the leakage bench there: the layout
+still ties the bulk to the NWell, LVS no longer matches, the extracted nets get coordinate names, and the bench's
+``.ic`` lines fail, which signoff counts as an error and not as a caught fault (a one-row test configuration
+showed "no item of spec:leakage went from pass to fail"). Tying the NWell ties to VSS in the layout as well
+shorts VDD to VSS, because the cell NWell stripes join the precharge row's NWell. The slip is therefore planted
+in signoff/rawhide_schematic.toml, which holds the schematic array to the same 500 nA at ff, 0.7 V and 85 C. The
+slip takes it from 234.5 nA to 99,303 nA there.
+
 2 Run time
 ==========
 

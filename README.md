@@ -98,8 +98,9 @@ and the tests, the Python tests followed by the whole sign-off, by
     make check
 
 `make check` runs `signoff run signoff/rawhide.toml` (the macro, with the drawn array simulated from its
-extracted layout) and then `signoff run signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row
-of the drawn array). Each ends in its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
+extracted layout) then `signoff run signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row
+of the drawn array), and last `signoff run signoff/rawhide_schematic.toml` (the schematic array against the same
+leakage limit, with the planted pull-up bulk slip). Each ends in its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
 and reason.
 
 A block bench of benches/blocks/ runs alone at one corner with `make block BENCH=name CORNER=corner`
