@@ -301,8 +301,9 @@ a tie row, rows 0 to 7, a tie row, rows 8 to 15, the replica row and a tie row, 
 replica cells use the same half with their inputs tied to the rails and their bitline stubs tied to VDD and
 VSS, off the column bitlines.
 
-The extracted wiring, capacitance only (``signoff extract``), is given in the table below against the estimate
-that the schematic carried before.
+The extracted wiring, capacitance only, is given in the table below against the estimate that the schematic
+carried before. It is the sum of the capacitors on each net in the extracted netlist that ``signoff sim
+signoff/rawhide.toml sequences --corner ff`` simulated.
 
 .. list-table::
    :header-rows: 1

@@ -33,14 +33,15 @@ The table below lists every finding.
      - serious
      - Precharge-on and the release of the write drivers wait for a replica far-end word line in the sense
        timer to fall below 10 % of VDD (RWL_LOW). The enable delay acts on the rising edge only.
-     - pattern: ``wwl_to_precharge_ns``, the smallest gap over all writes
+     - rows ``precharge_gap`` (pattern, every corner) and ``sequences_precharge_gap``; sense_margin writes the
+       opposite value before each read
    * - R2
      - Read of row 4, then write of row 5. The enable reached the row gates before the predecoded address
        had settled, so row 4 got a runt WWL pulse while the drivers carried row 5's data.
      - serious
      - The enable delay copies the address path (buffer, predecoder, predecode wire with eight NAND3 loads)
        and adds two stages.
-     - pattern: ``unselected_peak_mv``, every unselected WL and WWL
+     - rows ``unselected_rows`` (pattern, every corner) and ``sequences_unselected_rows``
    * - R3
      - Write margin at ss and sf, -40 C, 0.9 V. AX conducts into the 1 node only below VDD less its
        threshold, and a minimum AX has about 28 mV of threshold sigma, so mean less 4 sigma of a minimum cell
@@ -68,20 +69,21 @@ The table below lists every finding.
      - Sense margin at sf, -40 C, 0.9 V. No row measures the split at SAE against the sense amplifier
        offset, so a timer that fires too early passes every row.
      - moderate
-     - A project bench holds mean less 4 sigma of split less offset to 50 mV at ss, sf and fs.
-     - sense_margin (not built yet, listed pending)
+     - A project bench holds mean less 4 sigma of split less offset to 50 mV at ss, sf and fs. Each sample
+       first writes the opposite value into the cell that it reads (the dynamic side of R1).
+     - sense_margin rows and goals, 100 samples at ss, sf and fs
    * - R7
      - Read at ss, 0.9 V, 85 C. Near the zero-temperature-coefficient point the slow corner can be slower hot,
        and no corner of the table is slow and hot.
      - moderate
      - A project bench runs one read at ss at -40 C and 85 C against 8 ns.
-     - read_timing (not built yet, listed pending)
+     - read_timing rows
    * - R8
      - Read at ss, -40 C, 0.9 V. Both StrongARM outputs dip to about 0.3 V before regenerating, below a NAND2
        trip point, so a kept bit glitches on Q.
      - minor
      - The SR latch takes the outputs through low-trip inverters. Access is timed on expected transitions.
-     - pattern: ``kept_q_dip_mv``
+     - row ``q_transitions``; pattern prints ``kept_q_dip_mv``
    * - R9
      - Read of a 0. With P off no current flows in N1, so the 0 node sits at the NF to N2 divider and carries
        the whole read disturbance. Upsizing NF for read current lowers read SNM.
@@ -154,7 +156,8 @@ The table below lists every finding.
      - moderate
      - The replica row is a row of the array (16 replica cells on RWWL at its far edge), driven and detected by
        the sense timer, so it gets the same wiring as the rows that it times.
-     - pattern and sequences rows on the array as simulated; drawn array (listed pending until extracted)
+     - pattern, sequences, read_timing and supply_current rows, all on the extracted array with the replica row
+       drawn at its far edge
    * - R16
      - Retention was never entered on the macro: RET was tied low in both macro benches, and the leakage bench
        is the array alone with precharge held off.
