@@ -289,6 +289,60 @@ run is not met after four recorded attempts, and it stays listed in signoff/pend
 tried: the floating stack nodes of idle cells at -40 C, and the two mismatch samples that stopped before the
 first clock edge.
 
+2.2 Run time with the drawn array
+---------------------------------
+
+With the array simulated from its extracted layout (11,716 capacitors added to the array), one pattern run took
+the CPU times in the table below in the CI run of commit 52da6e5 (``.ci/run`` on a fresh clone, empty HOME,
+eight pattern runs side by side on eight cores, ngspice's ``rusage`` total analysis time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CPU, extracted array
+     - CPU before, schematic array
+     - clk_to_q
+   * - tt, 1.2 V
+     - 47.8 min
+     - 47.9 min (first run, 0.1 ns print step)
+     - 1.48 ns
+   * - ss
+     - 48.1 min
+     - 42.4 min
+     - 4.30 ns
+   * - ff, 1.32 V
+     - 45.9 min
+     - 41.3 min
+     - 1.12 ns
+   * - sf
+     - 47.8 min
+     - 41.4 min
+     - 3.15 ns
+   * - fs
+     - 44.2 min
+     - 37.8 min
+     - 2.83 ns
+   * - tt, 0.9 V
+     - 47.4 min
+     -
+     - 2.93 ns
+   * - ff, 0.9 V
+     - 43.2 min
+     -
+     - 2.15 ns
+   * - tt, 0.8 V
+     - 44.8 min
+     -
+     - 4.28 ns
+
+The extracted array costs about 10 % more a run. Every run is more than twice the target of 20 CPU-minutes, so
+that target stays open (signoff/pending). The sequences bench took 20.8 CPU-minutes at ss on the schematic
+array and 24.0 at ff on the extracted one (``signoff sim``), the sense-margin bench about 38 CPU-minutes a
+corner for 100 samples against its target of 10 (first cut, 6 offset decisions a sample take 60 % of it), and
+read_timing 2.4 CPU-minutes a temperature.
+
+
 3 Drawn array
 =============
 
