@@ -111,9 +111,10 @@ A block bench of benches/blocks/ runs alone at one corner with `make block BENCH
 ## 5 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
-specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, GNU make, a C++ compiler and
-Python 3 with numpy, scipy and pytest (requirements.txt). `.ci/run` installs what is missing and runs
-`make check`.
+specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, GNU make, a C++ compiler,
+KLayout, Magic and Netgen (which signoff calls for DRC, extraction and LVS of the drawn array), and Python 3 with
+numpy, scipy, pytest and gdstk (requirements.txt). `.ci/run` installs the packages that are missing, stops
+with a message when one of the tools is missing, and runs `make check`.
 
 ## 6 Layout of the repository
 
@@ -122,10 +123,12 @@ The table below lists the folders.
 | folder | content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; sram_array.sp and rawhide_core.sp are typed out by scripts/gen_netlists.py |
+| layout/ | sram_array.py, the gdstk script that draws the array with its replica and precharge rows |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | the ngspice decks that the rows name; benches/blocks/ holds block benches used while sizing |
 | scripts/ | the kit tables, netlist and stimulus generators and the measurements |
 | tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps (generated) |
-| tests/ | pytest tests of the measurements; tests/cases/ holds inputs written for the project |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review findings and design notes |
+| tests/ | pytest tests of the measurements; tests/cases/ holds inputs written for the project, tests/faults/ the planted test bugs |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| mk/ | the Makefile parts that build the controller's co-simulation library and the array's GDS |
+| doc/ | design review findings, design notes and the layout plot with its generator in scripts/ |
