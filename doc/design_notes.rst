@@ -177,6 +177,24 @@ shorts VDD to VSS, because the cell NWell stripes join the precharge row's NWell
 in signoff/rawhide_schematic.toml, which holds the schematic array to the same 500 nA at ff, 0.7 V and 85 C. The
 slip takes it from 234.5 nA to 99,303 nA there.
 
+1.19 Sequences bench stopped at ss on the extracted array
+--------------------------------------------------------
+
+In the CI run of commit 6cd9b2a the sequences bench at ss stopped 11 ns in with "timestep too small" at
+xctrl.qd5_b, a controller output that does not move then; the other 53 macro runs passed. A 40 ns cut of the
+same deck stopped at 10.1 ns, now naming xctrl.pch_b. Written out at 10.09 ns, the controller outputs were
+steady and every one of the 256 cells sat near its metastable point (Q 0.55 V, QB 0.38 V), drifting together:
+the operating point starts the symmetric cells there, they resolve slowly at -40 C, and all of them tip over at
+once. The pattern bench at ss had passed through the same event by the luck of its time steps.
+
+A real array powers up into a random state set by its mismatch. The stimulus generator now adds ``.ic`` lines
+that start every cell in a state drawn with a fixed seed (``POWER_UP_SEED`` in scripts/rawhide_pattern.py), so
+that a first write flips about half the cells; all four macro benches take it. The lines name the extracted
+storage nets (xrRcC_q), because signoff renames schematic probes only under a layout cell placed at the deck's
+top level, and here the array sits inside rawhide_core. With them the 40 ns cut ran through (153 steps, 38 s),
+and read_timing at ss gave 4.78 ns at -40 C and 4.28 ns at 85 C (``signoff sim signoff/rawhide.toml
+read_timing --corner ss``) against 4.78 and 4.26 ns without them.
+
 2 Run time
 ==========
 

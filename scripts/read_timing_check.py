@@ -19,8 +19,8 @@ import pattern_check as check  # noqa: E402
 import rawhide_pattern as seq  # noqa: E402
 
 # Row 5 takes the complement of row 10, so both reads change every Q bit, and every address bit toggles
-# between them. Row 5 is written through the macro, because .ic lines on inner array nodes would not follow
-# the extracted array's net names.
+# between them. Both rows are written through the macro; the power-up state of the stimulus holds other
+# words in them.
 WRITTEN_ROW = 10
 OTHER_ROW = 5
 WORD = 0xA5C3

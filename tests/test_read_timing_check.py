@@ -71,7 +71,10 @@ def test_stimulus_writes_both_rows_and_matches_the_deck(tmp_path):
     assert timing.OTHER_WORD ^ timing.WORD == 0xFFFF and timing.OTHER_ROW ^ timing.WRITTEN_ROW == 0xF
     path = timing.write_stimulus(tmp_path)
     text = path.read_text()
-    assert ".ic" not in text
+    # the only .ic lines are the power-up state, and it holds neither word that the reads expect
+    assert text.count(".ic ") == seq.WORDS
+    power_up = seq.power_up_words()
+    assert power_up[timing.OTHER_ROW] != timing.OTHER_WORD and power_up[timing.WRITTEN_ROW] != timing.WORD
     stop = seq.rise_ns(len(cycles))
     assert f".param t_stop={stop:.3f}n" in text
     deck = (ROOT / "benches" / "read_timing.sp").read_text()

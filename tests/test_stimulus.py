@@ -63,3 +63,24 @@ def test_pattern_stimulus_keeps_a_steady_supply():
     text = seq.stimulus(seq.pattern_sequence(), "test")
     assert "VDD  vdd  0 {vdd}" in text
     assert "pulse(" in text
+
+
+def test_power_up_state_sets_every_cell_once_with_opposite_nodes():
+    text = seq.stimulus(seq.pattern_sequence(), "test")
+    pairs = re.findall(r"v\(xcore\.xarray\.xr(\d+)c(\d+)_(qb?)\)=(\{vdd\}|0)", text)
+    assert len(pairs) == 2 * seq.WORDS * seq.BITS
+    state = {}
+    for row, column, node, level in pairs:
+        state.setdefault((int(row), int(column)), {})[node] = level
+    assert len(state) == seq.WORDS * seq.BITS
+    words = seq.power_up_words()
+    for (row, column), nodes in state.items():
+        assert nodes["q"] != nodes["qb"]
+        assert (nodes["q"] == "{vdd}") == bool(words[row] >> column & 1)
+    # a random state, not a constant or a stripe: both values in every row, and rows differ
+    assert all(0 < word < 0xFFFF for word in words) and len(set(words)) > seq.WORDS // 2
+
+
+def test_power_up_state_is_fixed():
+    assert seq.power_up_words() == seq.power_up_words()
+    assert seq.stimulus(seq.supply_sequence(), "a") == seq.stimulus(seq.supply_sequence(), "a")
