@@ -193,7 +193,9 @@ that a first write flips about half the cells; all four macro benches take it. T
 storage nets (xrRcC_q), because signoff renames schematic probes only under a layout cell placed at the deck's
 top level, and here the array sits inside rawhide_core. With them the 40 ns cut ran through (153 steps, 38 s),
 and read_timing at ss gave 4.78 ns at -40 C and 4.28 ns at 85 C (``signoff sim signoff/rawhide.toml
-read_timing --corner ss``) against 4.78 and 4.26 ns without them.
+read_timing --corner ss``) against 4.78 and 4.26 ns without them. The whole sequences bench at ss then ran
+with no bit error and 4.79 ns for the first read after retention, in 25.0 CPU-minutes (``signoff sim
+signoff/rawhide.toml sequences --corner ss``, on cores shared with a CI run).
 
 2 Run time
 ==========
@@ -311,55 +313,75 @@ first clock edge.
 ---------------------------------
 
 With the array simulated from its extracted layout (11,716 capacitors added to the array), one pattern run took
-the CPU times in the table below in the CI run of commit 52da6e5 (``.ci/run`` on a fresh clone, empty HOME,
-eight pattern runs side by side on eight cores, ngspice's ``rusage`` total analysis time).
+the CPU times in the table below (ngspice's ``rusage`` total analysis time, eight pattern runs side by side on
+eight cores). The first column is from the CI run of commit 02d864d (``.ci/run`` on a fresh clone, empty HOME),
+with the power-up state of design note 1.19; the second from the pattern runs of commit 52da6e5, whose CI run
+was cut off by a machine shutdown after they had finished; the third from ``signoff sim`` on the schematic
+array (section 2). The access figures of the two extracted runs agree to 0.01 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - CPU, extracted array
-     - CPU before, schematic array
-     - clk_to_q
+     - CPU, extracted, 02d864d
+     - CPU, extracted, 52da6e5
+     - CPU, schematic array
+     - clk_to_q, 02d864d
    * - tt, 1.2 V
+     - 43.4 min
      - 47.8 min
      - 47.9 min (first run, 0.1 ns print step)
      - 1.48 ns
    * - ss
+     - 44.1 min
      - 48.1 min
      - 42.4 min
      - 4.30 ns
    * - ff, 1.32 V
+     - 42.6 min
      - 45.9 min
      - 41.3 min
      - 1.12 ns
    * - sf
+     - 43.7 min
      - 47.8 min
      - 41.4 min
      - 3.15 ns
    * - fs
+     - 40.6 min
      - 44.2 min
      - 37.8 min
      - 2.83 ns
    * - tt, 0.9 V
+     - 43.1 min
      - 47.4 min
-     -
+     - 
      - 2.93 ns
    * - ff, 0.9 V
+     - 40.3 min
      - 43.2 min
-     -
+     - 
      - 2.15 ns
    * - tt, 0.8 V
+     - 41.2 min
      - 44.8 min
-     -
+     - 
      - 4.28 ns
 
-The extracted array costs about 10 % more a run. Every run is more than twice the target of 20 CPU-minutes, so
-that target stays open (signoff/pending). The sequences bench took 20.8 CPU-minutes at ss on the schematic
-array and 24.0 at ff on the extracted one (``signoff sim``), the sense-margin bench about 38 CPU-minutes a
-corner for 100 samples against its target of 10 (first cut, 6 offset decisions a sample take 60 % of it), and
-read_timing 2.4 CPU-minutes a temperature.
+The extracted array costs about 10 % more a run than the schematic one. The runs with the power-up state took 7
+to 9 % less than those without, which is within the spread of CPU times on a loaded machine (section 2.1), so
+no saving is claimed for it. Every run is still more than
+twice the target of 20 CPU-minutes, so that target stays open (signoff/pending). In the same CI run the
+sequences bench took 22.7 CPU-minutes at ss and at ff against its target of 20, the sense-margin bench 32.6,
+35.6 and 31.4 CPU-minutes for 100 samples at ss, sf and fs against its target of 10 (6 offset decisions a sample
+take 60 % of it), read_timing 2.3 and 2.6 CPU-minutes at -40 C and 85 C, and supply_current 5.9.
 
+That CI run took 4,980 s of wall time (83 minutes) and 29,840 s of user CPU (497 minutes) with 139 s of system
+time, by ``/usr/bin/time``; for its first 25 minutes one more ngspice run (the sequences bench at ss, design
+note 1.19) shared the eight cores. The earlier run of commit 6cd9b2a stopped at the failed sequences bench after
+4,715 s and 473 CPU-minutes, and the last full CI before the drawn array, 2,397 s and 301 CPU-minutes
+(section 2). The whole CI is 2.5 times over its target of 200 CPU-minutes: on 2 cores it would need about
+250 minutes, more than twice the 120-minute limit. It stays listed in signoff/pending (bench_cost).
 
 3 Drawn array
 =============

@@ -46,45 +46,66 @@ time relative to CLK.
 
 ## 3 Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
-models. The run that made them is `.ci/run` of 2026-12-25 on a fresh clone of commit 5c9e61f, which runs
-`signoff run signoff/rawhide.toml` whole. Later commits changed documents only. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V, -40 C), ff (1.32 V,
-85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4 sigma of 100 fixed-seed
+The figures below are from `.ci/run` of 2026-12-25 on a fresh clone of commit 02d864d with an empty HOME, which
+runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
+signoff/rawhide_schematic.toml. Later commits changed documents only. In the source column, "extracted" means
+the drawn 16 x 16 array with its replica and precharge rows, simulated from its extracted layout (capacitance
+only), beside the schematic periphery and the cosimulated controller; "schematic" means the hand-written SPICE
+netlists alone. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V, -40 C), ff (1.32 V, 85 C),
+sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4 sigma of 100 fixed-seed
 mismatch samples.
 
 The main function, the pattern test, is given in the table below.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | schematic |
-| bit errors (stretch) | tt, 0.8 V | 0 | 0 | schematic |
-| read access, CLK to Q plus 0.5 ns for the controller | tt, 1.2 V | 1.99 ns | none | schematic |
-| read access | ss / sf / fs, 0.9 V | 4.78 / 3.65 / 3.34 ns | 8 ns | schematic |
-| read access | tt / ff, 0.9 V | 3.42 / 2.66 ns | 8 ns | schematic |
-| smallest gap, far-end WWL below 10 % to precharge on | worst, ff 1.32 V | 0.27 ns | above 0 | schematic |
-| highest unselected WL or WWL | worst, ff 1.32 V | 23 mV | below 10 % of VDD | schematic |
-| largest dip of a kept Q bit | worst, ff 1.32 V | 0.6 mV | none | schematic |
+| bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | extracted |
+| bit errors (stretch) | tt, 0.8 V | 0 | 0 | extracted |
+| read access, CLK to Q plus 0.5 ns for the controller | tt / ff | 1.98 / 1.62 ns | none | extracted |
+| read access | ss / sf / fs, 0.9 V | 4.80 / 3.65 / 3.33 ns | 8 ns | extracted |
+| read access | tt / ff, 0.9 V | 3.43 / 2.65 ns | 8 ns | extracted |
+| read access (stretch) | tt, 0.8 V | 4.78 ns | none | extracted |
+| smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.27 ns | at least 0.1 ns (project) | extracted |
+| highest WL or WWL of a row not accessed | worst, ff | 2.29 % of VDD | at most 10 % (project) | extracted |
+| expected Q transitions that never came | every run | 0 | 0 (project) | extracted |
+| largest dip of a kept Q bit | worst, ff | 0.61 mV | none | extracted |
+
+The project's own macro and column benches, which cover findings of the design review, are given in the table
+below.
+
+| figure | condition | result | limit | source |
+|---|---|---|---|---|
+| bit errors: opposite-value reads, write after read, retention at 0.7 V, every word read back | ss / ff | 0 / 0 | 0 | extracted |
+| read access of the first read after retention | ss / ff | 4.79 / 1.60 ns | 8 ns | extracted |
+| smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.27 ns / 2.40 % of VDD | at least 0.1 ns / at most 10 % | extracted |
+| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 4.78 / 4.28 ns | 8 ns | extracted |
+| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 264 / 259 / 442 mV | 50 mV | schematic column, extracted wire loads |
+| read of the opposite value just written, every sample | ss / sf / fs | 0 errors | 0 | schematic column, extracted wire loads |
+| sense amplifier input offset, sigma | ss / sf / fs | 13.0 / 13.2 / 13.0 mV | none | schematic |
 
 The other rows of the specification are given in the table below.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 60.6 uA | 150 uA | schematic |
-| leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 229 nA | 500 nA | schematic |
-| leakage of array and precharge row, precharge off | tt, 0.7 V | 2.1 nA | none | schematic (1) |
+| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 61.1 uA | 150 uA | extracted |
+| leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 234 nA | 500 nA | extracted |
+| leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 235 nA | 500 nA | schematic |
 | read SNM, mean less 4 sigma | 0.9 V, tt / worst (sf) | 223 / 201 mV | 50 mV | schematic |
 | read SNM (stretch), mean less 4 sigma | 0.8 V, tt / worst (sf) | 190 / 168 mV | 26 mV | schematic |
 | hold SNM, mean less 4 sigma | 0.7 V, tt / worst (sf) | 282 / 244 mV | 50 mV | schematic |
 | write margin, mean less 4 sigma | 0.9 V, tt / worst (sf) | 367 / 279 mV | 100 mV | schematic |
+| array DRC in the kit's deck / LVS against cells/sram_array.sp | | 0 errors / match | 0 / match | layout |
+| array area, with replica, precharge and tie rows | | 3,496 um2 | none | layout |
 | model access against transistors | tt | not built | 15 % | listed in signoff/pending |
 | controller bench and flow | | not built | | listed in signoff/pending |
 
-(1) From `signoff sim signoff/rawhide.toml leakage --corner tt --at vdd=0.7`, not a row of the specification.
-
-The verdict of that run is SIGNOFF OPEN: every row that is built is met, and the model and the controller's
-bench and flow are not built yet. signoff/pending lists them with every other part that is still missing
-(layout and extraction, planted faults, datasheet, porting note, and the project's sense-margin and
-read-timing benches).
+The verdicts of that run are SIGNOFF OPEN for signoff/rawhide.toml and SIGNOFF PASS for signoff/rawhide_array.toml
+(DRC, LVS, extraction, the extracted leakage row and the planted layout slip, caught by LVS) and for
+signoff/rawhide_schematic.toml (the schematic leakage row and the planted pull-up bulk slip, caught by the leakage
+row). In signoff/rawhide.toml every row that is built is met, and what stays open is listed in signoff/pending: the model and model_check, the controller's bench and flow, the two planted
+faults that come with them, the datasheet and the porting note, the block budgets of the enable path and the
+sense amplifier and latch at slow and cold, and the run time of the pattern bench and of the whole CI, which
+are over their targets (design notes, sections 2.1 and 2.2).
 
 ## 4 Use
 
