@@ -198,13 +198,20 @@ def stimulus(cycles, title):
     return "\n".join(lines) + "\n"
 
 
+# File, sequence and title of each stimulus that main writes
+STIMULI = {
+    "pattern_stimulus.sp": (pattern_sequence, "pattern test stimulus"),
+    "supply_stimulus.sp": (supply_sequence, "supply current stimulus"),
+    "sequences_stimulus.sp": (sequences_sequence, "sequences and retention stimulus"),
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="tests/cases")
     args = parser.parse_args()
-    Path(args.out, "pattern_stimulus.sp").write_text(stimulus(pattern_sequence(), "pattern test stimulus"))
-    Path(args.out, "supply_stimulus.sp").write_text(stimulus(supply_sequence(), "supply current stimulus"))
-    Path(args.out, "sequences_stimulus.sp").write_text(stimulus(sequences_sequence(), "sequences and retention stimulus"))
+    for name, (cycles, title) in STIMULI.items():
+        Path(args.out, name).write_text(stimulus(cycles(), title))
 
 
 if __name__ == "__main__":

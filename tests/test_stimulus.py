@@ -81,6 +81,9 @@ def test_power_up_state_sets_every_cell_once_with_opposite_nodes():
     assert all(0 < word < 0xFFFF for word in words) and len(set(words)) > seq.WORDS // 2
 
 
-def test_power_up_state_is_fixed():
-    assert seq.power_up_words() == seq.power_up_words()
-    assert seq.stimulus(seq.supply_sequence(), "a") == seq.stimulus(seq.supply_sequence(), "a")
+@pytest.mark.parametrize("name", sorted(seq.STIMULI))
+def test_committed_stimulus_is_current(name):
+    """The committed files, power-up state included, are what the generator writes in a fresh process."""
+    cycles, title = seq.STIMULI[name]
+    committed = Path(__file__).resolve().parents[1] / "tests" / "cases" / name
+    assert committed.read_text() == seq.stimulus(cycles(), title)
