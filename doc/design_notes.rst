@@ -181,8 +181,8 @@ slip takes it from 234.5 nA to 99,303 nA there.
 --------------------------------------------------------
 
 In the CI run of commit 6cd9b2a the sequences bench at ss stopped 11 ns in with "timestep too small" at
-xctrl.qd5_b, a controller output that does not move then; the other 53 macro runs passed. A 40 ns cut of the
-same deck stopped at 10.1 ns, now naming xctrl.pch_b. Written out at 10.09 ns, the controller outputs were
+xctrl.qd5_b, a controller output that does not move then; the other 12 whole-macro runs passed. A 30 ns cut of
+the same deck stopped at 10.1 ns, now naming xctrl.pch_b. Written out at 10.09 ns, the controller outputs were
 steady and every one of the 256 cells sat near its metastable point (Q 0.55 V, QB 0.38 V), drifting together:
 the operating point starts the symmetric cells there, they resolve slowly at -40 C, and all of them tip over at
 once. The pattern bench at ss had passed through the same event by the luck of its time steps.
@@ -355,17 +355,17 @@ array (section 2). The access figures of the two extracted runs agree to 0.01 ns
    * - tt, 0.9 V
      - 43.1 min
      - 47.4 min
-     - 
+     -
      - 2.93 ns
    * - ff, 0.9 V
      - 40.3 min
      - 43.2 min
-     - 
+     -
      - 2.15 ns
    * - tt, 0.8 V
      - 41.2 min
      - 44.8 min
-     - 
+     -
      - 4.28 ns
 
 The extracted array costs about 10 % more a run than the schematic one. The runs with the power-up state took 7
@@ -373,8 +373,8 @@ to 9 % less than those without, which is within the spread of CPU times on a loa
 no saving is claimed for it. Every run is still more than
 twice the target of 20 CPU-minutes, so that target stays open (signoff/pending). In the same CI run the
 sequences bench took 22.7 CPU-minutes at ss and at ff against its target of 20, the sense-margin bench 32.6,
-35.6 and 31.4 CPU-minutes for 100 samples at ss, sf and fs against its target of 10 (6 offset decisions a sample
-take 60 % of it), read_timing 2.3 and 2.6 CPU-minutes at -40 C and 85 C, and supply_current 5.9.
+35.6 and 31.4 CPU-minutes for 100 samples at ss, sf and fs against its target of 10 (in its first cut, 6 offset
+decisions a sample took 60 % of it), read_timing 2.3 and 2.6 CPU-minutes at -40 C and 85 C, and supply_current 5.9.
 
 That CI run took 4,980 s of wall time (83 minutes) and 29,840 s of user CPU (497 minutes) with 139 s of system
 time, by ``/usr/bin/time``; for its first 25 minutes one more ngspice run (the sequences bench at ss, design
