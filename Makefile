@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings clean
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings datasheet-plots clean
 
 all: tables netlists stimulus cosim layout
 
@@ -59,6 +59,17 @@ crossings: netlists cosim
 	cat build/crossings/summary.txt
 	@if [ -s build/crossings/failed.txt ]; then echo "crossings: these runs failed:"; \
 	    cat build/crossings/failed.txt; exit 1; fi
+
+# Datasheet butterflies at sf, the corner with the smallest read and hold SNM
+# less 4 sigma, from nominal devices
+BUTTERFLY_CORNER := sf
+datasheet-plots: netlists
+	$(SIGNOFF) sim $(CONFIG) read_snm --corner $(BUTTERFLY_CORNER) --at vdd=0.9 --samples 0
+	$(SIGNOFF) sim $(CONFIG) hold_snm --corner $(BUTTERFLY_CORNER) --at vdd=0.7 --samples 0
+	$(PYTHON) scripts/plot_datasheet.py butterflies --corner $(BUTTERFLY_CORNER) \
+	    --read build/signoff/rawhide.sim.read_snm/spec/read_snm/$(BUTTERFLY_CORNER)_vdd_0.9 \
+	    --hold build/signoff/rawhide.sim.hold_snm/spec/hold_snm/$(BUTTERFLY_CORNER)_vdd_0.7 \
+	    --out doc/datasheet_butterflies.png
 
 # Schematic array against the leakage limit, with the pull-up bulk fault
 signoff-schematic: netlists

@@ -1,0 +1,536 @@
+==========================================
+rawhide-store 16 x 16 SRAM macro datasheet
+==========================================
+
+1 Description
+=============
+
+rawhide-store is a 256-bit synchronous SRAM macro, 16 words of 16 bits, for IHP SG13G2 with sg13_lv MOS only.
+It is built on the ten-transistor ST-2 Schmitt-trigger bitcell, whose feedback devices raise the read trip
+point and whose separate write word line (WWL) is asserted only in a write. It reads and writes at 40 MHz from
+0.9 V to 1.32 V and from -40 C to 85 C, and keeps its data at 0.7 V in retention. It is meant as the scratchpad
+and retention RAM of a microcontroller that lowers its core supply in sleep.
+
+One row holds one word, so there is no column multiplexer. A cycle controller, synthesised from SystemVerilog
+into the kit's standard cells, makes the precharge, word-line, write and sense enables from CLK and the
+strobes. The array and its precharge row are drawn (3,496 um2 with the replica and tie rows). The periphery is
+given as transistor schematics.
+
+.. code-block:: text
+
+    CLK RST_N RET RD WR A[3:0] D[15:0]
+      |
+    rawhide_ctrl ---- PCH WLE WWLE WDE SNE, registered A and D --->
+      |
+      +--> pch_driver ---- PCH_N ----> precharge row (16 x precharge and equalize)
+      +--> row_decoder --- WL[15:0], WWL[15:0] --> array (16 x 16 ST-2 cells, replica row)
+      +--> wde_driver ---- WDE, WDE_N --> 16 x tri-state write driver --> BL/BR[15:0]
+      +--> sense_timer --- SAE --> 16 x StrongARM sense amplifier --> 16 x SR latch --> Q[15:0]
+                \--------- RWL_LOW (replica word line low) --> pch_driver, wde_driver
+
+2 Pins
+======
+
+The macro has the pins given in the table below. Inputs are sampled on the rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - edge or level
+     - function
+   * - CLK
+     - input
+     - rising edge
+     - clock, 40 MHz, 50 % duty cycle
+   * - RST_N
+     - input
+     - low level, asynchronous assertion
+     - controller reset; accesses resume at the third rising edge after RST_N rises
+   * - RET
+     - input
+     - high level, synchronised to CLK
+     - retention: precharge off, bitlines floating, strobes ignored
+   * - RD
+     - input
+     - rising edge
+     - read strobe
+   * - WR
+     - input
+     - rising edge
+     - write strobe; wins over RD
+   * - A[3:0]
+     - input
+     - rising edge
+     - word address
+   * - D[15:0]
+     - input
+     - rising edge
+     - write data
+   * - Q[15:0]
+     - output
+     - valid one access time after the CLK rise of a read
+     - read data, held by the SR latches until the next read
+   * - VDD, VSS
+     - supply
+     -
+     - 0.9 V to 1.32 V in operation, 0.7 V or more in retention
+
+3 Operation
+===========
+
+Each rising edge of CLK accepts at most one access, which runs for the high phase of CLK. The bitlines are
+precharged in the low phase. What the macro does at a rising edge is given in the table below, where ready is
+the controller's state after reset and ret_sync is RET after its two synchronising flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RST_N
+     - ready
+     - ret_sync
+     - WR
+     - RD
+     - action at the rising edge
+   * - 0
+     - x
+     - x
+     - x
+     - x
+     - nothing; every enable is low and precharge is on
+   * - 1
+     - 0
+     - x
+     - x
+     - x
+     - nothing; ready is set at the second rising edge after RST_N rises
+   * - 1
+     - 1
+     - 1
+     - x
+     - x
+     - nothing; retention, precharge off
+   * - 1
+     - 1
+     - 0
+     - 1
+     - x
+     - write of D into word A
+   * - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - read of word A onto Q
+   * - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - nothing; Q keeps the last word read
+
+RST_N clears ready at once, so a reset can end an access early but never starts one. It does not touch the
+array or Q. Q is not reset, and its value after power-up is unknown until the first read.
+
+Retention is entered and left as follows. RET passes two flip-flops clocked by CLK before it acts, so the two
+rising edges after RET rises still accept a strobe, and such an access completes normally. CLK must then stop
+low, and only then may VDD fall to 0.7 V. VDD must be back at 0.9 V or more before RET falls. After RET falls,
+the first two rising edges accept no strobe, the bitlines precharge in the cycle that the second one starts,
+and the third rising edge is the first access. RET may change at any time relative to CLK.
+
+4 Timing
+========
+
+The waveforms below show a write followed by a read. Inputs must be stable from the setup time before to the
+hold time after each rising edge of CLK. Q changes one access time after the CLK rise of a read.
+
+.. code-block:: text
+
+            setup hold
+             |<-->|<>|
+    CLK   ___|    ____________          ____________          ________
+          ________|            |________|            |________|
+    A,D   ==X  word 5, data   X==========X  word 5    X===============
+    WR    __/                 \________________________________________
+    RD    _____________________/                     \_________________
+    Q     ======================================X  data of word 5  ====
+                                         |<-------->|
+                                          access time (CLK to Q)
+
+The timing figures at the pins are given in the table below, for 40 MHz and 0.9 V at the slowest corner
+unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - condition
+     - source
+   * - clock period
+     - 25 ns
+     - 40 MHz, 50 % duty cycle
+     - specification
+   * - access time, CLK to valid Q
+     - 4.80 ns at most
+     - ss, 0.9 V, -40 C
+     - extracted array, schematic periphery, CI run of 02d864d
+   * - access time, CLK to valid Q
+     - 1.62 ns at least
+     - ff, 1.32 V, 85 C
+     - extracted array, schematic periphery, CI run of 02d864d
+   * - input setup and hold
+     - SETUP_HOLD_PENDING
+     -
+     -
+   * - RET
+     - any time relative to CLK
+     - synchronised by two flip-flops
+     - controller RTL
+
+5 Operating conditions
+======================
+
+The macro is specified over the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - minimum
+     - typical
+     - maximum
+   * - VDD in operation
+     - 0.9 V
+     - 1.2 V
+     - 1.32 V
+   * - VDD in retention (RET high, CLK stopped low)
+     - 0.7 V
+     -
+     - 1.32 V
+   * - temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - clock frequency
+     -
+     - 40 MHz
+     - 40 MHz
+
+Every figure is given at the five corners of the table below, which combine process, supply and temperature.
+The ss and ff corners also take the kit's worst-case and best-case resistors and capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS process
+     - VDD
+     - temperature
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss
+     - slow NMOS, slow PMOS
+     - 0.9 V
+     - -40 C
+   * - ff
+     - fast NMOS, fast PMOS
+     - 1.32 V
+     - 85 C
+   * - sf
+     - slow NMOS, fast PMOS
+     - 0.9 V
+     - -40 C
+   * - fs
+     - fast NMOS, slow PMOS
+     - 0.9 V
+     - 85 C
+
+6 Characteristics
+=================
+
+6.1 Sources
+-----------
+
+Every figure below names its source and the run that made it. "extracted" is the drawn array with its replica
+and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
+the controller; "schematic" is the hand-written SPICE netlists alone; "model" is the real-number SystemVerilog
+model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
+HOME, which runs ``make check``. Statistical figures are the mean less 4 sigma of 100 fixed-seed mismatch
+samples. No figure depends on a trim, because the macro has none (section 9).
+
+6.2 Function and access time
+----------------------------
+
+The pattern test writes a checkerboard, its inverse and address-in-data into every word at 40 MHz, and reads
+each back. Its results are given in the table below (extracted array, CI run of 02d864d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - limit
+   * - bit errors, own supply
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bit errors, 0.9 V
+     - 0
+     - (0.9 V)
+     - 0
+     - (0.9 V)
+     - (0.9 V)
+     - 0
+   * - read access, own supply (ns)
+     - 1.98
+     - 4.80
+     - 1.62
+     - 3.65
+     - 3.33
+     - 8 at 0.9 V
+   * - read access, 0.9 V (ns)
+     - 3.43
+     - 4.80
+     - 2.65
+     - 3.65
+     - 3.33
+     - 8
+   * - smallest gap, far-end WWL low to precharge on (ns)
+     - 0.39
+     - 1.32
+     - 0.27
+     - 0.98
+     - 0.81
+     - 0.1 at least (project)
+   * - highest WL or WWL of a row not accessed (% of VDD)
+     - 1.8
+     - 1.4
+     - 2.3
+     - 1.8
+     - 1.6
+     - 10 at most (project)
+
+At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 4.78 ns. Read access is
+the time from CLK at the pin to the last Q bit past half the supply, plus the controller's clock-to-enable
+(section 6.6).
+
+6.3 Bitcell margins
+-------------------
+
+The margins of the schematic cell are given in the table below as mean less 4 sigma of 100 samples, with the
+mean and sigma beside it (CI run of 02d864d). The read butterfly is taken with the bitlines clamped at VDD,
+which is the worst case of read disturbance, and the hold butterfly with the bitlines at VDD and at VSS, the
+smaller being kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (mV)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - limit
+   * - read SNM, 0.9 V
+     - 223 (266, 10.9)
+     - 225 (269, 11.1)
+     - 210 (255, 11.1)
+     - 201 (247, 11.6)
+     - 209 (259, 12.5)
+     - 50
+   * - hold SNM, 0.7 V
+     - 282 (305, 5.6)
+     - 278 (308, 7.5)
+     - 260 (283, 5.6)
+     - 244 (280, 9.1)
+     - 266 (291, 6.2)
+     - 50
+   * - write margin, 0.9 V
+     - 367 (433, 16.4)
+     - 283 (350, 16.7)
+     - 437 (499, 15.6)
+     - 279 (348, 17.1)
+     - 445 (509, 16.0)
+     - 100
+   * - read SNM, 0.8 V (stretch)
+     - 190 (234, 10.9)
+     - 193 (238, 11.0)
+     - 179 (223, 11.1)
+     - 168 (215, 11.6)
+     - 176 (226, 12.6)
+     - 26
+
+6.4 Supply current and leakage
+------------------------------
+
+Supply current and leakage are given in the table below (CI run of 02d864d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - condition
+     - value
+     - limit
+     - source
+   * - mean supply current, alternating checkerboard read and write, controller excluded
+     - tt, 1.2 V, 27 C, 40 MHz
+     - 61.1 uA
+     - 150 uA
+     - extracted
+   * - leakage of array and precharge row, word lines low, precharge off
+     - ff, 0.7 V, 85 C
+     - 234 nA
+     - 500 nA
+     - extracted
+   * - leakage of array and precharge row, word lines low, precharge off
+     - ff, 0.7 V, 85 C
+     - 235 nA
+     - 500 nA
+     - schematic
+
+6.5 Model
+---------
+
+MODEL_PENDING
+
+6.6 Controller
+--------------
+
+CONTROLLER_PENDING
+
+6.7 Project figures
+-------------------
+
+The project's own benches cover findings of the design review that no row of the specification reaches. Their
+results are given in the table below (CI run of 02d864d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - condition
+     - value
+     - limit
+     - source
+   * - bit errors with opposite-value reads, write after read, retention at 0.7 V and every word read back
+     - ss / ff
+     - 0 / 0
+     - 0
+     - extracted
+   * - read access of the first read after retention
+     - ss / ff
+     - 4.79 / 1.60 ns
+     - 8 ns
+     - extracted
+   * - read access, one write and two reads
+     - ss, 0.9 V, -40 C / 85 C
+     - 4.78 / 4.28 ns
+     - 8 ns
+     - extracted
+   * - bitline split at SAE less the sense amplifier offset, mean less 4 sigma
+     - ss / sf / fs
+     - 264 / 259 / 442 mV
+     - 50 mV
+     - schematic column, extracted wire loads
+   * - sense amplifier input offset, sigma
+     - ss / sf / fs
+     - 13.0 / 13.2 / 13.0 mV
+     -
+     - schematic
+
+7 Curves
+========
+
+The read and hold butterflies of the nominal cell at sf, the corner with the smallest mean less 4 sigma of
+both, are shown below (``make datasheet-plots``, generated by scripts/plot_datasheet.py from the read_snm and
+hold_snm benches, schematic cell). The read trip point sits at about 0.64 V of 0.9 V, the Schmitt-trigger
+action of the cell.
+
+.. image:: datasheet_butterflies.png
+
+ACCESS_PLOT_PENDING
+
+The drawn array is shown below (``make layout-plot``, generated by scripts/plot_layout.py from the GDS that
+layout/sram_array.py writes).
+
+.. image:: sram_array_layout.png
+
+8 Layout
+========
+
+The drawn array is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - cell pitch
+     - 3.50 um x 3.065 um (10.73 um2)
+     - layout
+   * - array with replica, precharge and tie rows
+     - 3,496 um2
+     - layout
+   * - DRC in the kit's deck
+     - 0 errors
+     - layout, CI run of 02d864d
+   * - LVS against cells/sram_array.sp
+     - match
+     - layout, CI run of 02d864d
+
+The periphery is not drawn. Its area is not given.
+
+9 Trim, stability, start-up and noise
+=====================================
+
+No trim applies. The macro has no trim input, fuse or calibration, and every figure of this datasheet is
+untrimmed.
+
+The macro holds no feedback amplifier and no self-biased block. The StrongARM sense amplifier is clocked by SAE
+and reset in every low phase, and every other block is static logic or a switch, so no stability or start-up
+figure applies.
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of the clocked
+sense amplifier is an estimate from .noise. The amplifier is linearised at the start of its decision (SAE high,
+inputs and outputs at VDD), and its input-referred density in the flat band is taken over the noise bandwidth
+of a 0.1 ns integration, which is shorter than its resolve time, so the estimate is high. The estimate is given
+in the table below (benches/blocks/sense_amp_noise.sp, ``make block BENCH=sense_amp_noise``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - input-referred density at 10 MHz (nV/rtHz)
+     - 20
+     - 18
+     - 24
+     - 18
+     - 26
+   * - input-referred noise, estimate (mV rms)
+     - 1.4
+     - 1.3
+     - 1.7
+     - 1.2
+     - 1.8
+
+The estimate is about a tenth of the offset sigma (13 mV) and below 1 % of the smallest sense margin, so it
+takes no share of the read budget.

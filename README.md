@@ -38,6 +38,22 @@ The macro has the ports in the table below. Inputs are sampled on the rising edg
 | Q[15:0] | out | | read data, held by the SR latches until the next read |
 | VDD, VSS | supply | | 0.9 V to 1.32 V in operation, 0.7 V in retention |
 
+What the macro does at a rising edge of CLK is given in the table below, where ready is the controller's state
+after reset and ret_sync is RET after its two synchronising flops.
+
+| RST_N | ready | ret_sync | WR | RD | action at the rising edge |
+|---|---|---|---|---|---|
+| 0 | x | x | x | x | nothing; every enable low, precharge on |
+| 1 | 0 | x | x | x | nothing; ready is set at the second rising edge after RST_N rises |
+| 1 | 1 | 1 | x | x | nothing; retention, precharge off |
+| 1 | 1 | 0 | 1 | x | write of D into word A |
+| 1 | 1 | 0 | 0 | 1 | read of word A onto Q |
+| 1 | 1 | 0 | 0 | 0 | nothing; Q keeps the last word read |
+
+An access runs for the high phase of CLK and the bitlines precharge in the low phase. RST_N clears ready at once,
+so a reset can end an access early but never starts one. It touches neither the array nor Q, and Q is unknown
+after power-up until the first read.
+
 RET passes two flops clocked by CLK before it acts. The two rising edges after RET rises still accept a strobe,
 and such an access completes normally. CLK must then stop low, and only then may VDD fall to 0.7 V. VDD must be
 back at 0.9 V or more before RET falls. After RET falls, the first two rising edges accept no strobe, the
