@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings clean
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench block crossings clean
 
 all: tables netlists stimulus cosim layout
 
@@ -34,6 +34,10 @@ check: test signoff signoff-array signoff-schematic
 
 pattern: netlists stimulus cosim
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
+
+# Controller testbench around the model in Icarus; log in build/ctrl_bench/sim.log
+ctrl-bench:
+	sh scripts/ctrl_bench.sh
 
 # One block bench at one corner, while sizing: make block BENCH=sr_latch_tb CORNER=ss
 BENCH  ?= controller_tb

@@ -531,3 +531,106 @@ still works, at about the speed of ss at 0.9 V.
 Two block budgets are missed at slow and cold, as at the first landing (1.13): the enable delay by 4 % and SAE
 to Q by 0.56 ns. The whole read stays at 4.8 ns against 8 ns (pattern and read_timing, extracted array), so
 neither is mended in this pass. Both stay listed in signoff/pending.
+
+6 Controller testbench
+======================
+
+tb/rawhide_tb.sv drives the real-number model of the macro in Icarus, and through it the controller that the
+model contains. The clock runs at 40 MHz and stops low for retention, VDD is a real number at 1.2 V that is
+ramped to 0.7 V in retention, and the inputs change a quarter period (6.25 ns) before each rising edge. RET is
+moved near an edge only where a case asks for it.
+
+At each rising edge the bench predicts from the port rules of the README (section 2) whether the edge must,
+may or must not accept a strobe: the third edge after RST_N rises is the first access, RET acts through two
+flops, and WR wins over RD. Where RET changes at the edge itself, either capture is correct, so the following
+edge may go either way and the scoreboard takes what the controller did. One picosecond after the edge the
+enables, a_q and d_q are compared with the prediction. A scoreboard holds every word, and Q is compared 0.1 ns
+before the next rising edge, with the word read in a read cycle and with the last read in every other cycle.
+
+Three monitors run through the whole run:
+
+* every pulse on wle, wwle, wde and sne is measured. A pulse that rises while ready is low, rises away from
+  a CLK rise, falls away from a CLK fall or is shorter than the high phase less 0.1 ns is a failure;
+* twice a cycle, 3 ns after each half-period mark, an enable in the CLK low phase or while ready is low,
+  precharge off with no enable and no retention, and precharge on during an enable or in retention are
+  failures;
+* from the time ready is high after a reset, the same samples count every X or Z on q, pch, wle, wwle, wde,
+  sne, a_q and d_q in ``unknown_outputs``.
+
+RST_N clears ready at once, so a reset in the high phase of a write ends its enables early. Such a pulse is
+not counted as a runt when it ends at the instant RST_N falls. The bench expects exactly three of them (wle,
+wwle and wde of the one write that R5 cuts) and writes that word again, since a real array may hold it
+half-written. The bench also fails when fewer reads were checked than accepted, or when too few reads and
+pulses were checked to trust a clean result.
+
+The cases are given in the table below, in the order in which they run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - case
+     - stimulus
+     - checked beyond the monitors
+   * - reset
+     - three cycles in reset, writes at the first two edges after RST_N rises, then every word written and read
+     - the first two edges accept nothing, the third does
+   * - rd_wr
+     - RD and WR together, twice, after a read of another word
+     - the write lands, no sense enable, Q keeps the last read
+   * - ret_rules
+     - RET raised a quarter period before two accesses and two more strobes, lowered with the clock stopped,
+       then raised and lowered with the clock running and three strobes after it
+     - the two edges after RET rises accept, later ones do not; the first two edges after RET falls accept
+       nothing, precharge returns in the cycle that the second starts, the third accepts
+   * - C1
+     - RET rises 5 ns into the high phase of a write, then a write, a read and a refused write; clock
+       stopped, VDD ramped to 0.7 V over 1 us, held 2 us and ramped back
+     - full-width write enables, the word read back after retention with every other word
+   * - R13
+     - RET rising, then falling, at -100, -50, -10, 0, +10, +50 and +100 ps from a rising edge, with a write
+       at every edge alternating between a row and its complement, so all four address bits change (14 runs)
+     - acceptance at each edge, every word read back after each run
+   * - R5
+     - reset after an odd number of writes with the clock running, after three writes with the clock
+       stopped, after an odd number of reads, and 5 ns into the high phase of a write
+     - first access at the third edge, every word read back
+   * - random
+     - 4,000 cycles from seed 1597 (``$random``): 6 % idle, 8 % RD and WR together, the rest reads and
+       writes in equal parts, random address and data
+     - scoreboard, then every word read back
+
+In zero-delay simulation RET at the edge only decides which capture happens, and never goes metastable. The
+R13 case therefore shows that both captures give whole writes to the addressed rows and that the acceptance
+rules hold. The resolution time of the synchroniser is a matter of the synthesized flops.
+
+The bench runs with ``make ctrl-bench`` or, as the rows ``ctrl_bench`` and ``ctrl_reset`` read it, with
+``signoff sim signoff/rawhide.toml ctrl_bench --corner tt``. Both call scripts/ctrl_bench.sh, which compiles
+with ``iverilog -g2012`` and runs ``vvp`` with ``+model_params=model/rawhide_tt.params``, and which exits
+non-zero when Icarus fails or when either figure is missing. The run ends with the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - result
+   * - failures
+     - 0
+   * - unknown_outputs
+     - 0
+   * - reads checked against the scoreboard
+     - 1,999
+   * - writes seen
+     - 2,120
+   * - enable pulses measured
+     - 10,358
+   * - CPU time, compile and run
+     - 0.25 s
+
+The two planted controller slips were applied to a copy of the project and run through the same command.
+With ready no longer gating the write enable, the bench gave 20 failures. The write enable was unknown at the
+two edges in reset at power-up, three of the four resets of case R5 raised wle, wwle and wde for a high phase
+while ready was low, those writes put 0 into word 0, and no enable was cut by the reset in the
+high phase of a write. With the
+address and data registers not cleared while ready is low, it gave 4 unknown outputs (a_q and d_q, in the two
+samples between ready and the first access) and no failure, so that slip is aimed at ``ctrl_reset``.

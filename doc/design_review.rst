@@ -64,7 +64,9 @@ The table below lists every finding.
      - moderate
      - A ready flop, cleared at once by RST_N, gates every enable. The toggle pairs clear synchronously and
        ready returns two cycles after RST_N rises.
-     - controller bench reset test (not built yet, listed pending)
+     - ``ctrl_bench`` case R5 (reset after odd numbers of writes and reads, with the clock running and
+       stopped, and in the high phase of a write; every enable pulse measured) and its reset test (row
+       ``ctrl_reset``)
    * - R6
      - Sense margin at sf, -40 C, 0.9 V. No row measures the split at SAE against the sense amplifier
        offset, so a timer that fires too early passes every row.
@@ -114,8 +116,9 @@ The table below lists every finding.
      - serious
      - RET blocks new accesses at once but ends a running access only at its CLK fall. CLK must stop low in
        retention.
-     - controller block bench (benches/blocks/controller_tb.sp); controller bench case (not built yet). Since
-       R13, RET reaches nothing before its two synchroniser flops, so it cannot end an enable.
+     - controller block bench (benches/blocks/controller_tb.sp); ``ctrl_bench`` case C1 (RET 5 ns into the
+       high phase of a write, retention at 0.7 V, every word read back). Since R13, RET reaches nothing before
+       its two synchroniser flops, so it cannot end an enable.
    * - C2
      - The read access row counts from the clock edge, but the cosimulated controller has no clock-to-enable
        delay, so a macro 0.3 ns over 8 ns could pass.
@@ -140,8 +143,8 @@ The table below lists every finding.
        its clock fall; precharge then stays off. The edge at which it falls accepts nothing, so the first
        access after retention follows a full precharge cycle. The RET timing is in the README's port table.
      - controller block bench: write at 305 ns with RET 100 ps before its edge and all four address bits
-       changing (``ret_at_edge_address`` = 5, full ``ret_at_edge_wwle_ns``); controller bench case (not built
-       yet)
+       changing (``ret_at_edge_address`` = 5, full ``ret_at_edge_wwle_ns``); ``ctrl_bench`` case R13 (RET rising
+       and falling from 100 ps before to 100 ps after an edge, and at the edge itself, every word read back)
    * - R14
      - The figures that cover R1, R2 and R8 were printed by the pattern bench but gated nothing, and the
        smallest precharge gap was already 0.27 ns at ff with nominal devices.

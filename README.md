@@ -124,6 +124,12 @@ of the drawn array), and last `signoff run signoff/rawhide_schematic.toml` (the 
 leakage limit, with the planted pull-up bulk slip). Each ends in its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
 and reason.
 
+The controller testbench, which drives the real-number model of the macro in Icarus, runs alone with
+
+    make ctrl-bench
+
+and ends with its two figures, `failures` and `unknown_outputs` (log in build/ctrl_bench/sim.log).
+
 A block bench of benches/blocks/ runs alone at one corner with `make block BENCH=name CORNER=corner`
 (benches/blocks/blocks.toml lists them); it prints figures for the design notes and judges no row.
 `make crossings` runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at
@@ -132,7 +138,7 @@ A block bench of benches/blocks/ runs alone at one corner with `make block BENCH
 ## 5 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
-specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, GNU make, a C++ compiler,
+specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, GNU make, a C++ compiler,
 KLayout, Magic and Netgen (which signoff calls for DRC, extraction and LVS of the drawn array), and Python 3 with
 numpy, scipy, pytest and gdstk (requirements.txt). `.ci/run` installs the packages that are missing, stops
 with a message when one of the tools is missing, and runs `make check`.
@@ -146,6 +152,7 @@ The table below lists the folders.
 | cells/ | one hand-written SPICE subcircuit a block; sram_array.sp and rawhide_core.sp are typed out by scripts/gen_netlists.py |
 | layout/ | sram_array.py, the gdstk script that draws the array with its replica and precharge rows |
 | rtl/ | the controller and its d_cosim wrapper |
+| tb/ | the controller's self-checking testbench around the model, run in Icarus |
 | benches/ | the ngspice decks that the rows name; benches/blocks/ holds block benches used while sizing |
 | scripts/ | the kit tables, netlist and stimulus generators and the measurements |
 | tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps (generated) |
