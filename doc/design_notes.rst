@@ -607,7 +607,10 @@ rules hold. The resolution time of the synchroniser is a matter of the synthesiz
 The bench runs with ``make ctrl-bench`` or, as the rows ``ctrl_bench`` and ``ctrl_reset`` read it, with
 ``signoff sim signoff/rawhide.toml ctrl_bench --corner tt``. Both call scripts/ctrl_bench.sh, which compiles
 with ``iverilog -g2012`` and runs ``vvp`` with ``+model_params=model/rawhide_tt.params``, and which exits
-non-zero when Icarus fails or when either figure is missing. The run ends with the figures in the table below.
+non-zero when Icarus fails or when either figure is missing. The figures in the table below are from
+``make ctrl-bench`` on the model as first written, with a parameter file of typical values written for the run
+before the characterized tt set existed. The counts do not depend on the model's access time while it stays
+under 24.9 ns.
 
 .. list-table::
    :header-rows: 1
