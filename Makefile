@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings clean
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings ctrl-flow ctrl-delay clean
 
 all: tables netlists stimulus cosim layout
 
@@ -59,6 +59,13 @@ crossings: netlists cosim
 	cat build/crossings/summary.txt
 	@if [ -s build/crossings/failed.txt ]; then echo "crossings: these runs failed:"; \
 	    cat build/crossings/failed.txt; exit 1; fi
+
+# Controller through the stock ORFS flow, and its CLK to enable as kit cells
+ctrl-flow:
+	scripts/ctrl_flow.sh build/ctrl_flow
+
+ctrl-delay: netlists
+	$(SIGNOFF) sim $(CONFIG) ctrl_delay --corner $(CORNER) -j 1
 
 # Schematic array against the leakage limit, with the pull-up bulk fault
 signoff-schematic: netlists

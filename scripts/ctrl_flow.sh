@@ -19,8 +19,9 @@ case "$work/" in
 esac
 python=${PYTHON:-python3}
 
-# Stock flow, synthesis to the final database
+# Stock flow, synthesis to the final database, from an empty folder
 export RAWHIDE_ROOT=$root
+rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/rawhide_ctrl/config.mk" \
         WORK_HOME="$work" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
