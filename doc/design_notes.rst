@@ -197,6 +197,23 @@ read_timing --corner ss``) against 4.78 and 4.26 ns without them. The whole sequ
 with no bit error and 4.79 ns for the first read after retention, in 25.0 CPU-minutes (``signoff sim
 signoff/rawhide.toml sequences --corner ss``, on cores shared with a CI run).
 
+1.20 Netlist reader took every second cell
+-----------------------------------------
+
+The first ``signoff sim signoff/rawhide.toml ctrl_delay --corner tt`` stopped with "port ret reaches no cell".
+The pattern that read the cell instances of the Yosys netlist started each match at the semicolon that
+closed the one before, so every second instance went unread, the flop ret_meta among them. Instances are now
+matched from the start of their line, the converted netlist holds all 119 cells, and a test checks that every
+port of the controller reaches a cell.
+
+1.21 Print step capped the controller delay run
+-----------------------------------------------
+
+The first ctrl_delay run at tt took 11 minutes for 205 ns. Its ``.tran`` print step of 10 ps also capped the
+internal step, so ngspice wrote 20,703 points. With a 0.5 ns print step the same deck took 128 s, and 110 s
+with KLU for 1,946 accepted points. Every enable delay moved by less than 1 ps (0.6191 against 0.6196 ns for
+PCH).
+
 2 Run time
 ==========
 
@@ -531,3 +548,137 @@ still works, at about the speed of ss at 0.9 V.
 Two block budgets are missed at slow and cold, as at the first landing (1.13): the enable delay by 4 % and SAE
 to Q by 0.56 ns. The whole read stays at 4.8 ns against 8 ns (pattern and read_timing, extracted array), so
 neither is mended in this pass. Both stay listed in signoff/pending.
+
+6 Controller flow and clock to enable
+=====================================
+
+6.1 Stock flow
+--------------
+
+rtl/rawhide_ctrl.sv is run through the stock OpenROAD flow scripts of the machine on ihp-sg13g2, from Yosys
+synthesis to the routed and filled database, by scripts/ctrl_flow.sh (``make ctrl-flow``, or the ``ctrl_flow``
+bench in a folder of its own). The settings are in flow/rawhide_ctrl and are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - clock
+     - 25 ns (40 MHz), 0.1 ns uncertainty
+   * - input and output delay
+     - 5 ns, a fifth of the period
+   * - input drive, output load
+     - sg13g2_buf_2, 20 fF
+   * - Liberty corners repaired
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+   * - hold margin
+     - 0.15 ns
+   * - core utilization, placement density
+     - 25 %, 0.60
+   * - clock tree
+     - clusters of 8 sinks, buffers every 100 um
+   * - routing tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+   * - fill cells
+     - sg13g2_fill_1 and sg13g2_fill_2, no decap
+   * - cores
+     - 2
+
+After the flow, setup and hold are timed again from the final database and its extracted parasitics, once with
+each Liberty corner loaded alone, with a 5 % derate on every cell and net delay (early 0.95, late 1.05). The
+results are given in the table below (``signoff sim signoff/rawhide.toml ctrl_flow --corner tt -j 1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - setup slack
+     - 6.02 ns
+     - 6.82 ns
+   * - hold slack
+     - 0.49 ns
+     - 0.15 ns
+
+The detailed router ended with 0 violations. The worst setup path runs from the falling-edge flop write_fall
+through the precharge logic to PCH, so it has half a period less its output delay. The final database holds 223
+standard cells in 3,264 um2: 28 flip-flops, 6 clock buffers and 2 clock inverters, 85 buffers from port
+buffering and timing repair (24 of them for hold), 2 inverters and 100 logic gates. Synthesis alone gives 119
+cells in 2,368 um2. The
+die is 17,509 um2, because the platform keeps a 17.5 um margin around a core of 9,163 um2 for its power rings.
+One run took 69 s of wall time and 102 s of CPU.
+
+Note that the kit has no Liberty below 1.08 V, so the flow's timing says nothing about the macro's 0.9 V
+corners. There the controller is measured as transistors (6.2).
+
+6.2 Clock to enable
+-------------------
+
+scripts/ctrl_delay.sh synthesizes the controller with the flow's own Yosys step, and scripts/ctrl_delay.py
+turns the gate netlist into a subcircuit of the kit's standard-cell SPICE netlists and simulates it at the
+corner that signoff gives (the ``ctrl_delay`` bench). Each output drives a kit sg13g2_buf_2 as in the
+cosimulated controller, and the enables then drive the blocks of rawhide_core that they drive in the macro:
+pch_driver, row_decoder, wde_driver and sense_timer, joined by RWL_LOW as in the core. Every input comes
+through 50 ohm with 100 ps edges. After reset the controller takes a write, a read, a write and a read, so
+each toggle flop switches both ways. Each delay is taken at half VDD from the CLK edge that switches the
+enable: the CLK rise for the leading edge, and the CLK fall for the trailing one. The run fails if an enable
+switches more or less often than the accesses ask.
+
+The worst delay of each enable is given in the table below (``signoff sim signoff/rawhide.toml ctrl_delay
+--corner X -j 1``, schematic blocks, about 2 CPU-minutes a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - PCH
+     - WLE
+     - WWLE
+     - WDE
+     - SNE
+   * - tt, 1.2 V, 27 C
+     - 0.62 ns
+     - 0.56 ns
+     - 0.56 ns
+     - 0.50 ns
+     - 0.49 ns
+   * - ss, 0.9 V, -40 C
+     - 1.82 ns
+     - 1.62 ns
+     - 1.68 ns
+     - 1.50 ns
+     - 1.46 ns
+   * - ff, 1.32 V, 85 C
+     - 0.44 ns
+     - 0.40 ns
+     - 0.39 ns
+     - 0.35 ns
+     - 0.34 ns
+   * - sf, 0.9 V, -40 C
+     - 1.29 ns
+     - 1.16 ns
+     - 1.21 ns
+     - 1.08 ns
+     - 1.05 ns
+   * - fs, 0.9 V, 85 C
+     - 1.24 ns
+     - 1.11 ns
+     - 1.10 ns
+     - 0.99 ns
+     - 0.96 ns
+
+PCH is the slowest enable at every corner, and its slowest edge is the return of precharge at the CLK fall.
+At the CLK rise, which starts a read, WLE takes 1.54 ns and PCH 1.64 ns at ss. The 0.5 ns that
+scripts/pattern_check.py adds to every access for the controller covers the measured delay only at ff. It is
+short by 0.12 ns at tt and by 1.32 ns at ss. Part of the measured delay is already in the macro benches, whose
+cosimulated path from CLK to WLE through the bridges and kit buffers gave 0.28 ns at ss (section 5).
+
+The synthesized netlist has no clock tree and none of the flow's port buffers, so CLK reaches the 28 flops
+straight from its 50 ohm source. In the routed database the clock passes two sg13g2_buf_4 first, 0.26 to
+0.32 ns at the slow Liberty corner with the derate (timing log of the same ctrl_flow run). The routed netlist
+of that run (6_final.v, 223 cells, wires left out) gave 2.39 ns for PCH and 2.21 ns for WLE at ss, with the kit
+buffers still behind its own output buffers (scripts/ctrl_delay.py run by hand on it, with the header and cells
+of the ss run above). That is 0.57 ns more than the synthesized netlist, from the clock tree, the port buffers
+and the extra buffer stage.

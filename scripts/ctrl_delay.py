@@ -2,13 +2,7 @@
 # ============================================================================
 # ctrl_delay.py  CLK to enable of the synthesized controller as transistors
 # ============================================================================
-"""Simulate the controller's gate netlist as kit-cell transistors and print CLK to enable.
-
-Usage: ctrl_delay.py NETLIST.v [--work DIR] [--vdd V]. The netlist is the flow's Yosys output
-(scripts/ctrl_delay.sh makes it). The deck goes to DIR (default $SIGNOFF_DIR) and includes
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, which hold the models and the blocks that load the enables.
-ctrl_delay.py --waveform FILE --vdd V measures a waveform file alone.
-"""
+"""CLK to enable of the controller's gate netlist, simulated as kit-cell transistors."""
 
 import argparse
 import math

@@ -12,11 +12,11 @@ fi
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-mkdir -p "$1"
-work=$(cd "$1" && pwd)
+work=$(realpath -m "$1")
 case "$work/" in
-    "$FLOW_HOME"/*) echo "ctrl_flow: $work lies inside FLOW_HOME" >&2; exit 2 ;;
+    "$(realpath -m "$FLOW_HOME")"/*) echo "ctrl_flow: $work lies inside FLOW_HOME" >&2; exit 2 ;;
 esac
+mkdir -p "$work"
 python=${PYTHON:-python3}
 
 # Stock flow, synthesis to the final database, from an empty folder
@@ -29,7 +29,7 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/rawhide_ctrl/config.mk" \
     echo "ctrl_flow: the flow failed, see $work/flow.log" >&2
     exit 1
 fi
-echo "flow_seconds = $(( $(date +%s) - start ))"
+echo "flow run: $(( $(date +%s) - start )) s"
 
 # Setup and hold with one corner loaded at a time
 results=$work/results/ihp-sg13g2/rawhide_ctrl/base
