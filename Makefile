@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench block crossings datasheet-plots clean
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench ctrl-flow ctrl-delay block crossings datasheet-plots clean
 
 all: tables netlists stimulus cosim layout
 
@@ -74,6 +74,13 @@ datasheet-plots: netlists
 	    --read build/signoff/rawhide.sim.read_snm/spec/read_snm/$(BUTTERFLY_CORNER)_vdd_0.9 \
 	    --hold build/signoff/rawhide.sim.hold_snm/spec/hold_snm/$(BUTTERFLY_CORNER)_vdd_0.7 \
 	    --out doc/datasheet_butterflies.png
+
+# Controller through the stock ORFS flow, and its CLK to enable as kit cells
+ctrl-flow:
+	scripts/ctrl_flow.sh build/ctrl_flow
+
+ctrl-delay: netlists
+	$(SIGNOFF) sim $(CONFIG) ctrl_delay --corner $(CORNER) -j 1
 
 # Schematic array against the leakage limit, with the pull-up bulk fault
 signoff-schematic: netlists
