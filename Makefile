@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench ctrl-flow ctrl-delay block crossings datasheet-plots clean
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench ctrl-flow ctrl-delay controller-table block crossings datasheet-plots clean
 
 all: tables netlists stimulus cosim layout
 
@@ -81,6 +81,10 @@ ctrl-flow:
 
 ctrl-delay: netlists
 	$(SIGNOFF) sim $(CONFIG) ctrl_delay --corner $(CORNER) -j 1
+
+# Controller read start at every point of the macro benches (generated table)
+controller-table: netlists
+	$(PYTHON) scripts/controller_table.py --jobs $(JOBS)
 
 # Schematic array against the leakage limit, with the pull-up bulk fault
 signoff-schematic: netlists

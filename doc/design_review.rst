@@ -95,9 +95,11 @@ The table below lists every finding.
    * - R10
      - The cosimulated controller has no flip-flop delay, so the access time leaves out clock to output.
      - minor
-     - 0.5 ns is added to every access time (see C2). The synthesized controller is to be measured as kit
-       cells.
-     - pattern: ``access_ns``; model_check and datasheet (not built yet)
+     - The synthesized controller is simulated as kit-cell transistors from CLK to each enable (ctrl_delay),
+       and its read start replaces the 0.5 ns reserve in every access time where it is larger (1.612 ns at ss,
+       0.5 ns kept at ff). tables/controller_delay.csv holds it for every point of the macro benches.
+     - ctrl_delay at every corner; rows ``controller_table``; pattern, sequences and read_timing
+       ``access_ns``; model_check
    * - R11
      - The row driver had 1 ns in the block table and 0.7 ns in the access split.
      - minor

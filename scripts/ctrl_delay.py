@@ -22,6 +22,10 @@ ACCESSES = (("write", 4), ("read", 5), ("write", 6), ("read", 7))
 
 ENABLES = ("pch", "wle", "wwle", "wde", "sne")
 
+# CLK rise of a read to the last of its leading edges (pch off, wle and sne on):
+# the controller's share of the read access
+READ_START = "read_start"
+
 # Enables that a write or a read turns on at the CLK rise; pch is the one that falls there
 TURNED_ON = {"write": ("wle", "wwle", "wde", "pch"), "read": ("wle", "sne", "pch")}
 ACTIVE_LOW = ("pch",)
@@ -74,6 +78,7 @@ def enable_delays(waves, vdd):
             raise DelayError(f"waveform has no column {name}")
     times, level = waves["time"], vdd / 2
     delays = {name: [] for name in ENABLES}
+    delays[READ_START] = []
     for kind, index in ACCESSES:
         rise_nominal = FIRST_EDGE_NS + index * PERIOD_NS
         rise = clock_edge(times, waves["clk"], level, rise_nominal, True)
@@ -81,8 +86,11 @@ def enable_delays(waves, vdd):
         for name in TURNED_ON[kind]:
             on_rising = name not in ACTIVE_LOW
             try:
-                delays[name].append(edge_delay(times, waves[name], level, rise, on_rising, PERIOD_NS / 2))
+                leading = edge_delay(times, waves[name], level, rise, on_rising, PERIOD_NS / 2)
+                delays[name].append(leading)
                 delays[name].append(edge_delay(times, waves[name], level, fall, not on_rising, PERIOD_NS / 2))
+                if kind == "read":
+                    delays[READ_START].append(leading)
             except DelayError as error:
                 raise DelayError(f"{name}, {kind} at {rise_nominal} ns: {error}") from None
     return delays
@@ -100,13 +108,13 @@ def check_transitions(waves, vdd):
 
 
 def worst_delays(delays):
-    """The largest delay of each enable, and the largest of all with its enable."""
+    """The largest delay of each enable and of the read start, and the slowest enable."""
     each = {}
     for name, values in delays.items():
         if not values:
             raise DelayError(f"{name}: no edge measured")
         each[name] = max(values)
-    slowest = max(each, key=each.get)
+    slowest = max(ENABLES, key=each.get)
     return each, slowest
 
 
@@ -366,6 +374,7 @@ def main(argv=None):
     for name in ENABLES:
         print(f"{name}_ns = {each[name]:.4f}")
     print(f"clk_to_enable_ns = {each[slowest]:.4f}")
+    print(f"{READ_START}_ns = {each[READ_START]:.4f}")
     print(f"slowest enable: {slowest}")
     return 0
 

@@ -26,4 +26,9 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/rawhide_ctrl/config.mk" \
     exit 1
 fi
 
-"$python" "$root/scripts/ctrl_delay.py" "$work/flow/results/ihp-sg13g2/rawhide_ctrl/base/1_2_yosys.v" --work "$work"
+"$python" "$root/scripts/ctrl_delay.py" "$work/flow/results/ihp-sg13g2/rawhide_ctrl/base/1_2_yosys.v" \
+    --work "$work" > "$work/figures.txt"
+cat "$work/figures.txt"
+
+# The macro benches add the table's read start to every access; a run above it means the table is stale
+"$python" "$root/scripts/controller_table.py" --shortfall < "$work/figures.txt"

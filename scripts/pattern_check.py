@@ -15,10 +15,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import controller_table  # noqa: E402
 import rawhide_pattern as seq  # noqa: E402
 
-# Controller clock-to-enable, not simulated through the cosimulated controller, so it is added to every access
-CONTROLLER_RESERVE_NS = 0.5
 SAMPLE_BEFORE_EDGE_NS = 0.3
 HIGH_FRACTION = 0.8
 LOW_FRACTION = 0.2
@@ -78,8 +77,11 @@ def value_at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
-def analyse(columns, cycles, vdd):
-    """Every figure of the bench from the waveforms and the cycle list. Times in seconds, figures in ns and mV."""
+def analyse(columns, cycles, vdd, controller_ns):
+    """Every figure of the bench from the waveforms and the cycle list. Times in seconds, figures in ns and mV.
+
+    controller_ns is added to every access: the cosimulated controller has no clock-to-output delay.
+    """
     time = columns["time"]
     clock = need(columns, "clk")
     rows = seq.WORDS
@@ -160,33 +162,54 @@ def analyse(columns, cycles, vdd):
         figures["wwl_to_precharge_ns"] = min(gaps) * 1e9
     if accesses and not missing:
         figures["clk_to_q_ns"] = max(accesses) * 1e9
-        figures["access_ns"] = figures["clk_to_q_ns"] + CONTROLLER_RESERVE_NS
+        figures["access_ns"] = figures["clk_to_q_ns"] + controller_ns
     if after_sleep is not None and not missing:
-        figures["first_read_after_retention_ns"] = after_sleep * 1e9 + CONTROLLER_RESERVE_NS
+        figures["first_read_after_retention_ns"] = after_sleep * 1e9 + controller_ns
     figures["missing_transitions"] = missing
     return figures
+
+
+def add_point_arguments(parser):
+    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    parser.add_argument("--process", default=None, help="default: $SIGNOFF_PROCESS")
+    parser.add_argument("--temp", type=float, default=None, help="default: $SIGNOFF_TEMP")
+    parser.add_argument("--controller-table", default=None, help="default: tables/controller_delay.csv")
+
+
+def point(args):
+    """Supply of the run and the controller's share of an access at its process, supply and temperature."""
+    given = [("supply", "vdd", args.vdd, "SIGNOFF_VDD"), ("process", "process", args.process, "SIGNOFF_PROCESS"),
+             ("temperature", "temp", args.temp, "SIGNOFF_TEMP")]
+    values = {}
+    for label, flag, value, variable in given:
+        value = value if value is not None else os.environ.get(variable)
+        if value is None or value == "":
+            raise WaveformError(f"no {label} given (--{flag} or {variable})")
+        values[flag] = value
+    try:
+        vdd, temp = float(values["vdd"]), float(values["temp"])
+    except ValueError:
+        raise WaveformError(f"supply {values['vdd']!r} or temperature {values['temp']!r} is not a number") from None
+    try:
+        return vdd, controller_table.reserve_ns(values["process"], vdd, temp, args.controller_table)
+    except controller_table.TableError as error:
+        raise WaveformError(str(error)) from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?")
     parser.add_argument("--sequence", choices=SEQUENCES, default="pattern")
-    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    add_point_arguments(parser)
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     path = args.waveform or (folder and Path(folder, "pattern.txt"))
-    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
     try:
         if not path:
             raise WaveformError("no waveform given and SIGNOFF_DIR is not set")
-        if vdd is None:
-            raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise WaveformError(f"supply {vdd!r} is not a number") from None
+        vdd, controller_ns = point(args)
         cycles = SEQUENCES[args.sequence]()
-        figures = analyse(load(path), cycles, vdd)
+        figures = analyse(load(path), cycles, vdd, controller_ns)
     except WaveformError as error:
         print(f"pattern_check: {error}", file=sys.stderr)
         return 1

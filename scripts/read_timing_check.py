@@ -48,7 +48,7 @@ def write_stimulus(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?")
-    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    check.add_point_arguments(parser)
     parser.add_argument("--stimulus", metavar="DIR", help="write the stimulus file into DIR and stop")
     args = parser.parse_args(argv)
     if args.stimulus:
@@ -57,17 +57,11 @@ def main(argv=None):
 
     folder = os.environ.get("SIGNOFF_DIR")
     path = args.waveform or (folder and Path(folder, "read_timing.txt"))
-    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
     try:
         if not path:
             raise check.WaveformError("no waveform given and SIGNOFF_DIR is not set")
-        if vdd is None:
-            raise check.WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise check.WaveformError(f"supply {vdd!r} is not a number") from None
-        figures = check.analyse(check.load(path), read_timing_sequence(), vdd)
+        vdd, controller_ns = check.point(args)
+        figures = check.analyse(check.load(path), read_timing_sequence(), vdd, controller_ns)
     except check.WaveformError as error:
         print(f"read_timing_check: {error}", file=sys.stderr)
         return 1

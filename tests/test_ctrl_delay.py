@@ -189,3 +189,20 @@ def test_netlist_open_port_fails():
     body = "\n".join(chain_body().split("\n")[4:])
     with pytest.raises(delay.DelayError, match="port clk reaches no cell"):
         delay.netlist_to_spice(small_netlist(body), KIT)
+
+
+# Read start: leading edges of reads only
+def test_read_start_takes_read_leading_edges(tmp_path, capsys):
+    # pch and wle are used by both accesses, in order write, read, write, read
+    on = {"pch": [0.90, 0.41, 0.95, 0.47], "wle": [0.80, 0.52, 0.85, 0.38], "sne": [0.44, 0.29]}
+    off = {"pch": 1.5, "wle": 1.4, "sne": 1.3}
+    code, figures, _ = run(write_wrdata(tmp_path / "w.txt", synthetic(on, off)), capsys)
+    assert code == 0
+    assert figures["read_start_ns"] == pytest.approx(0.52, abs=0.002)
+
+
+def test_read_start_worst_in_both_orders(tmp_path, capsys):
+    first = run(write_wrdata(tmp_path / "a.txt", synthetic({"sne": [0.61, 0.35]})), capsys)[1]
+    second = run(write_wrdata(tmp_path / "b.txt", synthetic({"sne": [0.35, 0.61]})), capsys)[1]
+    assert first["read_start_ns"] == pytest.approx(0.61, abs=0.002)
+    assert second["read_start_ns"] == pytest.approx(0.61, abs=0.002)

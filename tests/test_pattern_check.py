@@ -12,6 +12,9 @@ import pattern_check as check  # noqa: E402
 import rawhide_pattern as seq  # noqa: E402
 
 VDD = 1.2
+RESERVE_NS = 0.5
+TABLE = Path(__file__).resolve().parent / "cases" / "controller_delay.csv"
+POINT = ["--process", "tt", "--temp", "27", "--controller-table", str(TABLE)]
 STEP_NS = 0.05
 
 
@@ -82,18 +85,18 @@ def write_file(path, columns):
 # Known answers
 def test_clean_pattern_known_access():
     cycles = short_sequence()
-    figures = check.analyse(synthetic(cycles, q_delay_ns=3.0), cycles, VDD)
+    figures = check.analyse(synthetic(cycles, q_delay_ns=3.0), cycles, VDD, RESERVE_NS)
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] == 3 * seq.BITS
     assert figures["clk_to_q_ns"] == pytest.approx(3.05, abs=0.06)
-    assert figures["access_ns"] == pytest.approx(figures["clk_to_q_ns"] + 0.5)
+    assert figures["access_ns"] == pytest.approx(figures["clk_to_q_ns"] + RESERVE_NS)
     assert figures["wwl_to_precharge_ns"] == pytest.approx(0.4, abs=0.06)
     assert figures["unselected_peak_mv"] == pytest.approx(0.0, abs=1.0)
 
 
 def test_whole_pattern_compares_every_read_bit():
     cycles = seq.pattern_sequence()
-    figures = check.analyse(synthetic(cycles), cycles, VDD)
+    figures = check.analyse(synthetic(cycles), cycles, VDD, RESERVE_NS)
     reads = sum(cycle.op == "read" for cycle in cycles)
     assert reads * seq.BITS == 768
     assert figures["bits_compared"] == 768 + seq.BITS
@@ -102,22 +105,22 @@ def test_whole_pattern_compares_every_read_bit():
 
 def test_slowest_read_is_picked_in_either_order():
     cycles = short_sequence()
-    early = check.analyse(synthetic(cycles, q_delay_ns=[2.0, 4.0]), cycles, VDD)
-    late = check.analyse(synthetic(cycles, q_delay_ns=[4.0, 2.0]), cycles, VDD)
+    early = check.analyse(synthetic(cycles, q_delay_ns=[2.0, 4.0]), cycles, VDD, RESERVE_NS)
+    late = check.analyse(synthetic(cycles, q_delay_ns=[4.0, 2.0]), cycles, VDD, RESERVE_NS)
     assert early["clk_to_q_ns"] == pytest.approx(4.05, abs=0.06)
     assert late["clk_to_q_ns"] == pytest.approx(4.05, abs=0.06)
 
 
 def test_wrong_bit_is_counted():
     cycles = short_sequence()
-    figures = check.analyse(synthetic(cycles, flips={(4, 7)}), cycles, VDD)
+    figures = check.analyse(synthetic(cycles, flips={(4, 7)}), cycles, VDD, RESERVE_NS)
     # the flipped bit is wrong in the read and again in the idle re-check
     assert figures["bit_errors"] == 2
 
 
 def test_precharge_before_word_line_gives_negative_gap():
     cycles = short_sequence()
-    figures = check.analyse(synthetic(cycles, precharge_after_wwl_ns=-0.6), cycles, VDD)
+    figures = check.analyse(synthetic(cycles, precharge_after_wwl_ns=-0.6), cycles, VDD, RESERVE_NS)
     assert figures["wwl_to_precharge_ns"] < 0
 
 
@@ -126,7 +129,7 @@ def test_unselected_pulse_and_kept_bit_dip():
     columns = synthetic(cycles, dip=(4, 0, 0.3))
     columns["xcore.wwl9"] = columns["xcore.wwl9"] + ramp(columns["time"], 60.0, 0, 0.2) \
         - ramp(columns["time"], 61.0, 0, 0.2)
-    figures = check.analyse(columns, cycles, VDD)
+    figures = check.analyse(columns, cycles, VDD, RESERVE_NS)
     assert figures["unselected_peak_mv"] == pytest.approx(200.0, abs=1.0)
     assert figures["unselected_peak_pct"] == pytest.approx(100 * 0.2 / VDD, abs=0.1)
     assert figures["kept_q_dip_mv"] == pytest.approx(300.0, abs=1.0)
@@ -140,8 +143,8 @@ def sleep_sequence():
 
 def test_first_read_after_retention_in_either_order():
     cycles = sleep_sequence()
-    slow_after = check.analyse(synthetic(cycles, q_delay_ns=[2.0, 4.5, 3.0]), cycles, VDD)
-    fast_after = check.analyse(synthetic(cycles, q_delay_ns=[4.5, 2.0, 3.0]), cycles, VDD)
+    slow_after = check.analyse(synthetic(cycles, q_delay_ns=[2.0, 4.5, 3.0]), cycles, VDD, RESERVE_NS)
+    fast_after = check.analyse(synthetic(cycles, q_delay_ns=[4.5, 2.0, 3.0]), cycles, VDD, RESERVE_NS)
     assert slow_after["first_read_after_retention_ns"] == pytest.approx(4.55 + 0.5, abs=0.06)
     assert fast_after["first_read_after_retention_ns"] == pytest.approx(2.05 + 0.5, abs=0.06)
     assert slow_after["clk_to_q_ns"] == pytest.approx(4.55, abs=0.06)
@@ -155,20 +158,20 @@ def test_word_line_pulse_in_sleep_is_unselected():
     middle = seq.starts_ns(cycles)[4] + seq.SLEEP_NS / 2
     columns["xcore.wl3"] = columns["xcore.wl3"] + ramp(columns["time"], middle, 0, 0.3) \
         - ramp(columns["time"], middle + 5.0, 0, 0.3)
-    figures = check.analyse(columns, cycles, VDD)
+    figures = check.analyse(columns, cycles, VDD, RESERVE_NS)
     assert figures["unselected_peak_mv"] == pytest.approx(300.0, abs=1.0)
 
 
 def test_no_retention_figure_without_sleep():
     cycles = short_sequence()
-    assert "first_read_after_retention_ns" not in check.analyse(synthetic(cycles), cycles, VDD)
+    assert "first_read_after_retention_ns" not in check.analyse(synthetic(cycles), cycles, VDD, RESERVE_NS)
 
 
 def test_missing_transition_withholds_access():
     cycles = short_sequence()
     columns = synthetic(cycles)
     columns["q4"] = np.zeros_like(columns["time"])   # bit 4 of 0x1234 should rise and never does
-    figures = check.analyse(columns, cycles, VDD)
+    figures = check.analyse(columns, cycles, VDD, RESERVE_NS)
     assert figures["missing_transitions"] >= 1
     assert "access_ns" not in figures
     assert figures["bit_errors"] >= 1
@@ -179,18 +182,18 @@ def test_file_round_trip(tmp_path):
     cycles = seq.pattern_sequence()
     path = tmp_path / "pattern.txt"
     write_file(path, synthetic(cycles))
-    assert check.main([str(path), "--vdd", str(VDD)]) == 0
+    assert check.main([str(path), "--vdd", str(VDD), *POINT]) == 0
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert check.main([str(tmp_path / "absent.txt"), "--vdd", "1.2"]) == 1
+    assert check.main([str(tmp_path / "absent.txt"), "--vdd", "1.2", *POINT]) == 1
     assert "no such waveform file" in capsys.readouterr().err
 
 
 def test_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / "pattern.txt"
     path.write_text("time v(clk)\n0 0\n1e-9 zz\n")
-    assert check.main([str(path), "--vdd", "1.2"]) == 1
+    assert check.main([str(path), "--vdd", "1.2", *POINT]) == 1
     assert "unreadable" in capsys.readouterr().err
 
 
@@ -200,7 +203,7 @@ def test_missing_column_fails(tmp_path, capsys):
     del columns["xcore.pch_n"]
     path = tmp_path / "pattern.txt"
     write_file(path, columns)
-    assert check.main([str(path), "--vdd", "1.2"]) == 1
+    assert check.main([str(path), "--vdd", "1.2", *POINT]) == 1
     assert "no column xcore.pch_n" in capsys.readouterr().err
 
 
@@ -210,7 +213,7 @@ def test_short_file_fails(tmp_path, capsys):
     cut = columns["time"] < 1000e-9
     path = tmp_path / "pattern.txt"
     write_file(path, {name: wave[cut] for name, wave in columns.items()})
-    assert check.main([str(path), "--vdd", "1.2"]) == 1
+    assert check.main([str(path), "--vdd", "1.2", *POINT]) == 1
     assert "before the last check" in capsys.readouterr().err
 
 
@@ -222,5 +225,38 @@ def test_no_supply_fails(tmp_path, monkeypatch, capsys):
 
 def test_garbled_supply_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
-    assert check.main([str(tmp_path / "pattern.txt")]) == 1
+    assert check.main([str(tmp_path / "pattern.txt"), *POINT]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+# Controller share of an access
+def test_access_takes_table_entry_over_reserve(tmp_path, capsys):
+    cycles = seq.pattern_sequence()
+    path = tmp_path / "pattern.txt"
+    write_file(path, synthetic(cycles, q_delay_ns=3.0))
+    assert check.main([str(path), "--vdd", "1.2", *POINT]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["access_ns"]) == pytest.approx(float(figures["clk_to_q_ns"]) + 0.62, abs=1e-4)
+
+
+def test_access_keeps_reserve_over_smaller_entry(tmp_path, capsys):
+    cycles = seq.pattern_sequence()
+    path = tmp_path / "pattern.txt"
+    write_file(path, synthetic(cycles, q_delay_ns=3.0))
+    assert check.main([str(path), "--vdd", "0.9", *POINT]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["access_ns"]) == pytest.approx(float(figures["clk_to_q_ns"]) + 0.5, abs=1e-4)
+
+
+def test_point_missing_from_table_fails(tmp_path, capsys):
+    cycles = seq.pattern_sequence()
+    path = tmp_path / "pattern.txt"
+    write_file(path, synthetic(cycles))
+    assert check.main([str(path), "--vdd", "1.32", *POINT]) == 1
+    assert "no entry for tt, 1.32 V, 27.0 C" in capsys.readouterr().err
+
+
+def test_no_process_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert check.main([str(tmp_path / "pattern.txt"), "--vdd", "1.2", "--temp", "27"]) == 1
+    assert "no process" in capsys.readouterr().err

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import rawhide_pattern as seq  # noqa: E402
 import read_timing_check as timing  # noqa: E402
-from test_pattern_check import synthetic, write_file  # noqa: E402
+from test_pattern_check import POINT, synthetic, write_file  # noqa: E402
 
 VDD = 0.9
 
@@ -22,7 +22,7 @@ def figures_of(output):
 
 
 def run(path, capsys):
-    code = timing.main([str(path), "--vdd", str(VDD)])
+    code = timing.main([str(path), "--vdd", str(VDD), *POINT])
     captured = capsys.readouterr()
     return code, figures_of(captured.out), captured.err
 
@@ -36,7 +36,7 @@ def test_slowest_read_plus_reserve(tmp_path, capsys, delays, slowest):
     code, figures, _ = run(path, capsys)
     assert code == 0
     assert figures["bit_errors"] == 0
-    assert figures["access_ns"] == pytest.approx(slowest + 0.5, abs=0.06)
+    assert figures["access_ns"] == pytest.approx(slowest + 0.5, abs=0.06)  # table entry 0.35 ns, under the reserve
 
 
 def test_sequence_changes_every_bit_and_address_bit():
