@@ -123,41 +123,45 @@ faults that come with them, the datasheet and the porting note, the block budget
 sense amplifier and latch at slow and cold, and the run time of the pattern bench and of the whole CI, which
 are over their targets (design notes, sections 2.1 and 2.2).
 
-## 4 Use
+## 4 Quick start
 
-A fresh machine needs the tools named in section 5. The main job, the pattern test of the whole macro at the
-typical corner (1.2 V, 27 C, 40 MHz), is run by
+A fresh machine needs the tools named in section 5. `make all` builds the kit tables, the netlists, the
+stimulus files, the controller's co-simulation library and the array's GDS. The commands below are the usual
+ones, with the time that each took on this machine (8 cores; one ngspice thread a run).
 
-    make pattern
-
-and the tests, the Python tests followed by the whole sign-off, by
-
-    make check
+| command | what it does | time |
+|---|---|---|
+| `make test` | the Python tests of the measurements, generators and scripts | 15 s |
+| `make pattern` | the pattern test of the whole macro at typical (1.2 V, 27 C, 40 MHz) | 40 min, one core |
+| `make check` | `make test`, then the whole sign-off: signoff/rawhide.toml, signoff/rawhide_array.toml, signoff/rawhide_schematic.toml | 85 to 95 min on 8 cores |
+| `make block BENCH=name CORNER=corner` | one block bench of benches/blocks/ at one corner, for the design notes | 1 s to 4 min |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores |
+| `make ctrl-bench` | the controller's self-checking testbench around the model, in Icarus | 1 s |
+| `make ctrl-flow` | the controller through the stock OpenROAD flow, with slack at slow and fast | 70 s |
+| `make ctrl-delay CORNER=corner` | CLK to each enable of the synthesized controller as kit-cell transistors | 2 min |
+| `make controller-table` | remakes tables/controller_delay.csv from nine ctrl_delay runs | 11 min on 2 cores |
+MODEL_TARGETS
+| `make datasheet-plots` | the butterflies of the datasheet | 3 s |
+| `make layout-plot` | the array layout plot of the datasheet | 2 s |
 
 `make check` runs `signoff run signoff/rawhide.toml` (the macro, with the drawn array simulated from its
-extracted layout) then `signoff run signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row
-of the drawn array), and last `signoff run signoff/rawhide_schematic.toml` (the schematic array against the same
-leakage limit, with the planted pull-up bulk slip). Each ends in its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure
-and reason.
+extracted layout, the model check, the controller's bench, flow and delay), then `signoff run
+signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row of the drawn array), and last `signoff run
+signoff/rawhide_schematic.toml` (the schematic array against the same leakage limit, with the planted pull-up
+bulk slip). Each ends in its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every item that failed is listed in signoff/pending, with its best figure and reason.
 
-The controller testbench, which drives the real-number model of the macro in Icarus, runs alone with
-
-    make ctrl-bench
-
-and ends with its two figures, `failures` and `unknown_outputs` (log in build/ctrl_bench/sim.log).
-
-A block bench of benches/blocks/ runs alone at one corner with `make block BENCH=name CORNER=corner`
-(benches/blocks/blocks.toml lists them); it prints figures for the design notes and judges no row.
-`make crossings` runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at
-0.9 V and at 0.7 V, passives against transistors), outside CI.
+A block bench prints figures for the design notes and judges no row (benches/blocks/blocks.toml lists them).
 
 ## 5 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
-specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, GNU make, a C++ compiler,
-KLayout, Magic and Netgen (which signoff calls for DRC, extraction and LVS of the drawn array), and Python 3 with
-numpy, scipy, pytest and gdstk (requirements.txt). `.ci/run` installs the packages that are missing, stops
-with a message when one of the tools is missing, and runs `make check`.
+specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, GNU make, a
+C++ compiler, KLayout, Magic and Netgen (which signoff calls for DRC, extraction and LVS of the drawn array),
+Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the stock flow of the controller), the kit in
+`$PDK_ROOT/ihp-sg13g2`, and Python 3 with numpy, scipy, pytest, gdstk and matplotlib (requirements.txt).
+`.ci/run` installs the packages that are missing, stops with a message when one of the tools, the kit or the
+flow is missing, and runs `make check`.
 
 ## 6 Layout of the repository
 
@@ -169,10 +173,12 @@ The table below lists the folders.
 | layout/ | sram_array.py, the gdstk script that draws the array with its replica and precharge rows |
 | rtl/ | the controller and its d_cosim wrapper |
 | tb/ | the controller's self-checking testbench around the model, run in Icarus |
+| model/ | the real-number SystemVerilog model of the macro and its characterized parameters at tt (generated) |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | benches/ | the ngspice decks that the rows name; benches/blocks/ holds block benches used while sizing |
 | scripts/ | the kit tables, netlist and stimulus generators and the measurements |
-| tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps (generated) |
+| tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps, and the controller's read start at every macro bench point (generated) |
 | tests/ | pytest tests of the measurements; tests/cases/ holds inputs written for the project, tests/faults/ the planted test bugs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | mk/ | the Makefile parts that build the controller's co-simulation library and the array's GDS |
-| doc/ | design review findings, design notes and the layout plot with its generator in scripts/ |
+| doc/ | datasheet, porting note, design review findings, design notes, and the plots with their generators in scripts/ |
