@@ -1,0 +1,100 @@
+# ============================================================================
+# test_model.py  The real-number model in Icarus
+# ============================================================================
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PARAMETERS = CASES / "model_test.params"
+SOURCES = [CASES / "model_test_tb.sv", ROOT / "model/rawhide_model.sv", ROOT / "rtl/rawhide_ctrl.sv"]
+
+# Parameters of tests/cases/model_test.params: (delay at 1.2 V, vt, alpha) of each stage
+STAGES = [(0.2, 0.3, 1.3), (0.4, 0.3, 1.3), (0.5, 0.4, 1.5), (0.2, 0.3, 1.3), (0.2, 0.3, 1.3)]
+
+
+def expected_access(vdd):
+    total = 0.5
+    for delay, vt, alpha in STAGES:
+        total += delay * (vdd / (vdd - vt) ** alpha) / (1.2 / (1.2 - vt) ** alpha)
+    return total
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    path = tmp_path_factory.mktemp("model") / "model_test_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), *map(str, SOURCES)], check=True)
+    return path
+
+
+def run(binary, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=60)
+    steps = {}
+    for label, word, after in re.findall(r"^(\w+) q = (\w+)(?: after (\S+) ns)?", result.stdout, re.MULTILINE):
+        steps[label] = (word, float(after) if after else None)
+    return result, steps
+
+
+def test_reads_and_writes(binary):
+    result, steps = run(binary, f"+model_params={PARAMETERS}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert steps["idle2"][0] == "0000"
+    assert steps["write7"][0] == "0000"
+    assert steps["read3"] == ("1234", pytest.approx(2.0, abs=1e-3))
+    assert steps["hold"][0] == "1234"
+    # WR wins over RD, so row 7 holds what the write of both7 stored
+    assert steps["read7"] == ("0f0f", pytest.approx(2.0, abs=1e-3))
+    assert steps["unwritten"][0] == "xxxx"
+    assert steps["again3"][0] == "1234"
+
+
+def test_access_time_follows_the_supply(binary):
+    result, steps = run(binary, f"+model_params={PARAMETERS}", "+vdd=0.9")
+    assert result.returncode == 0
+    assert steps["read3"][1] == pytest.approx(expected_access(0.9), abs=2e-3)
+    assert steps["read3"][1] > 2.4
+
+
+def test_read_below_read_boundary_is_unknown(binary):
+    _, steps = run(binary, f"+model_params={PARAMETERS}")
+    assert steps["low_read3"][0] == "xxxx"
+    assert steps["back_read3"] == ("1234", pytest.approx(2.0, abs=1e-3))
+
+
+def test_data_lost_below_hold_boundary(binary):
+    _, steps = run(binary, f"+model_params={PARAMETERS}")
+    assert steps["lost_read3"][0] == "xxxx"
+
+
+def broken(tmp_path, edit):
+    lines = PARAMETERS.read_text().splitlines()
+    path = tmp_path / "broken.params"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [line for line in lines if not line.startswith("latch_vt")],
+    lambda lines: [line.replace("0.45", "0.4x5") for line in lines],
+    lambda lines: [line.replace("0.45", "low") for line in lines],
+    lambda lines: lines + ["split_ns 0.5"],
+    lambda lines: lines + ["spare_ns 0.5"],
+])
+def test_bad_parameter_file_fails(binary, tmp_path, edit):
+    result, steps = run(binary, f"+model_params={broken(tmp_path, edit)}")
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+    assert not steps
+
+
+def test_missing_parameter_file_fails(binary, tmp_path):
+    result, _ = run(binary, f"+model_params={tmp_path / 'none.params'}")
+    assert result.returncode != 0
+    result, _ = run(binary)
+    assert result.returncode != 0
