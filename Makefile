@@ -5,7 +5,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings clean
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern block crossings clean \
+        model-params model-sweep model-random
 
 all: tables netlists stimulus cosim layout
 
@@ -59,6 +60,33 @@ crossings: netlists cosim
 	cat build/crossings/summary.txt
 	@if [ -s build/crossings/failed.txt ]; then echo "crossings: these runs failed:"; \
 	    cat build/crossings/failed.txt; exit 1; fi
+
+# Model records, outside CI. Each corner's parameters come from the characterize
+# bench at that corner; model/rawhide_tt.params is the committed copy at tt.
+MODEL_CORNERS ?= tt ss ff sf fs
+MODEL_SEED    ?= 2026
+MODEL_CYCLES  ?= 200000
+MODEL_VDD     ?= 0.9
+build/model/rawhide_%.params: | netlists cosim layout
+	mkdir -p build/model build/characterize
+	rm -rf build/characterize/$*
+	$(SIGNOFF) sim $(CONFIG) characterize --corner $* -j 1 --out build/characterize/$* \
+	    > build/characterize/$*.log 2>&1 || { tail -5 build/characterize/$*.log; exit 1; }
+	cp build/characterize/$*/spec/characterize/$*/rawhide.params $@
+
+model-params:
+	rm -f $(MODEL_CORNERS:%=build/model/rawhide_%.params)
+	$(MAKE) $(MODEL_CORNERS:%=build/model/rawhide_%.params)
+	cp build/model/rawhide_tt.params model/rawhide_tt.params
+
+model-sweep:
+	$(MAKE) $(MODEL_CORNERS:%=build/model/rawhide_%.params)
+	$(PYTHON) scripts/model_records.py sweep --params build/model --corners "$(MODEL_CORNERS)" \
+	    --out build/model/access_vs_supply.csv
+
+model-random:
+	$(PYTHON) scripts/model_records.py random --params model/rawhide_tt.params --cycles $(MODEL_CYCLES) \
+	    --seed $(MODEL_SEED) --vdd $(MODEL_VDD)
 
 # Schematic array against the leakage limit, with the pull-up bulk fault
 signoff-schematic: netlists

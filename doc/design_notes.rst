@@ -197,6 +197,31 @@ read_timing --corner ss``) against 4.78 and 4.26 ns without them. The whole sequ
 with no bit error and 4.79 ns for the first read after retention, in 25.0 CPU-minutes (``signoff sim
 signoff/rawhide.toml sequences --corner ss``, on cores shared with a CI run).
 
+1.20 Butterflies swept in supply lost their last point
+-----------------------------------------------------
+
+The first characterization swept the read and hold butterflies from 0.05 V to 0.8 V in 10 mV steps, each DC sweep
+stepping the input by VDD/900. At every other supply the rounded step left the last point short of VDD, the stable point on the rail fell outside the sweep, and the margin
+read as 0 mV, so the eye seemed lost at 0.8 V. Each sweep now stops a tenth of a step past the supply, and the
+margins rise smoothly from 0 mV below 0.08 V (``signoff sim signoff/rawhide.toml characterize --corner tt``).
+
+1.21 Parameter file in Icarus
+-----------------------------
+
+The first cut of the model's parameter reader kept the names it had seen in an associative array and chose the
+parameter with a ``case`` on the name. Icarus 13 rejects the associative array and compares a ``case`` on a
+string with the wrong width, so every name after the first read as given twice. The reader now uses an
+``if`` chain and a bit for each parameter.
+
+1.22 Read path operating point
+------------------------------
+
+The read path deck of the characterization first solved an operating point. With the whole extracted array it
+needs dynamic gmin stepping and took 28 s of the 63 s of a run at tt and 1.2 V. Setting every floating stack node
+of the cells by ``.ic`` made it slower (76 s). The run now starts from its ``.ic`` state with ``uic`` and the
+supplies on at time 0, which took 30 s and gave the same stage delays to 1 ps (CLK to Q 1.4567 ns against
+1.4575 ns).
+
 2 Run time
 ==========
 
@@ -531,3 +556,223 @@ still works, at about the speed of ss at 0.9 V.
 Two block budgets are missed at slow and cold, as at the first landing (1.13): the enable delay by 4 % and SAE
 to Q by 0.56 ns. The whole read stays at 4.8 ns against 8 ns (pattern and read_timing, extracted array), so
 neither is mended in this pass. Both stay listed in signoff/pending.
+
+6 Real-number model
+===================
+
+model/rawhide_model.sv is a real-number SystemVerilog model of the macro for long runs outside CI and for the
+controller's bench. It instantiates the controller rtl/rawhide_ctrl.sv unchanged, so WR over RD, the RET
+synchroniser, reset and ready behave as in the product, and it models the core from the controller's enables.
+It runs in Icarus 13 (``iverilog -g2012``). The supply is the real input ``vdd`` and the parameters are read at
+time zero from the file named by ``+model_params=PATH``, with one name and value a line and ``#`` comments. A
+missing file and a missing, repeated, unknown or unreadable parameter stop the run with ``$fatal``.
+
+6.1 Behaviour
+-------------
+
+The model's behaviour is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - model
+   * - time zero
+     - Q is 0000 and every word unknown. The transistor SR latches and cells power up at random, so an
+       unknown Q after reset means a fault.
+   * - write (WWLE rises)
+     - the word at the registered address takes the registered data
+   * - read (SNE rises)
+     - Q takes the word at the registered address ``access(vdd)`` after the CLK rise, and holds it until the
+       next read
+   * - read below ``read_fail_v`` or below a stage threshold
+     - Q becomes unknown at once
+   * - VDD below ``hold_fail_v``, at any time
+     - every stored word becomes unknown; Q keeps its value
+
+The access time is the controller reserve plus five stages, each scaled in supply by the alpha-power law from
+its delay at the reference supply Vref = 1.2 V:
+
+.. math::
+
+   t_{access}(V) = t_{reserve} + \sum_s t_s(V_{ref})\,
+   \frac{V / (V - V_{t,s})^{\alpha_s}}{V_{ref} / (V_{ref} - V_{t,s})^{\alpha_s}}
+
+The stages are given in the table below. The reserve is the 0.5 ns that the pattern and read timing benches
+add for the controller's clock to output, which the cosimulated controller does not have (review C2), so the
+model and the transistor benches measure the same thing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - from
+     - to
+   * - controller reserve
+     - fixed 0.5 ns, ``controller_reserve_ns``
+     -
+   * - enable
+     - CLK at the pin
+     - WLE at the core, through the cosimulated controller, its bridges and kit buffer
+   * - decode
+     - WLE
+     - the selected WL
+   * - split
+     - WL
+     - SAE, set by the sense timer's replica
+   * - sense
+     - SAE
+     - the first sense amplifier output below VDD/2
+   * - latch
+     - that output
+     - Q
+
+All edges are taken at VDD/2, and the stages of the bit whose Q arrives last are kept, so they add up to CLK
+to Q of the read.
+
+6.2 Characterization
+--------------------
+
+scripts/characterize.py runs the block simulations at the corner that signoff gives, through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, two ngspice runs at a time. Its read path deck wires the blocks
+itself (the cosimulated controller, the extracted array, row decoder, sense timer, precharge and write enable
+drivers, 16 write drivers, sense amplifiers and SR latches, and one standard-cell input on each Q) and does
+not use rawhide_core. It reads row 10, holding A5C3, once at 0.9, 1.0, 1.1, 1.2 and 1.32 V and at the corner's
+own supply, with every latch holding the complement so that each bit moves. Each stage is fitted to the
+alpha-power law by least squares on the relative error, and the fit must stay within 5 % at every supply. The
+read and hold failure supplies are where the nominal read and hold butterflies (the SNM benches' two halves,
+hold with the bitlines at VDD and at VSS) lose their eye. They are swept from 0.05 V to 0.80 V in 10 mV steps,
+and the boundary is interpolated at 1 mV of margin above the highest supply with a closed eye. The bench
+``characterize`` (no row) runs it alone, and ``make model-params`` writes build/model/rawhide_CORNER.params for
+each corner and copies the tt file to model/rawhide_tt.params.
+
+The parameters at tt and ss are given in the table below (``signoff sim signoff/rawhide.toml model_check
+--corner tt`` and ``--corner ss``, extracted array and schematic periphery). The largest fit residual was
+0.22 % at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - tt, delay at 1.2 V
+     - tt, Vt / alpha
+     - ss, delay at 1.2 V
+     - ss, Vt / alpha
+   * - enable
+     - 0.161 ns
+     - 0.61 V / 0.87
+     - 0.174 ns
+     - 0.68 V / 0.86
+   * - decode
+     - 0.460 ns
+     - 0.53 V / 1.76
+     - 0.545 ns
+     - 0.59 V / 1.83
+   * - split
+     - 0.355 ns
+     - 0.54 V / 1.65
+     - 0.414 ns
+     - 0.61 V / 1.74
+   * - sense
+     - 0.191 ns
+     - 0.46 V / 1.72
+     - 0.211 ns
+     - 0.57 V / 1.70
+   * - latch
+     - 0.291 ns
+     - 0.50 V / 1.90
+     - 0.360 ns
+     - 0.59 V / 2.00
+   * - read failure supply
+     - 82 mV
+     -
+     - 86 mV
+     -
+   * - hold failure supply
+     - 75 mV
+     -
+     - 82 mV
+     -
+
+The enable stage contains the bridges' fixed 100 ps edges, so its fit gives an alpha below 1 and a high Vt.
+The fitted thresholds also bound the model: below the highest stage Vt (0.61 V at tt, 0.68 V at ss) the model
+gives an unknown read, although the nominal butterflies keep their eye down to about 0.09 V. The model is
+fitted from 0.9 V to 1.32 V and is an extrapolation outside that range.
+
+6.3 Model against transistors
+-----------------------------
+
+The model_check bench characterizes at the corner, runs the model in Icarus on the read timing sequence (two
+writes and two reads, model/rawhide_model_read_tb.sv) at the corner's supply, and runs the transistor macro on
+the same sequence with the read timing deck and measurement (extracted array, schematic periphery), both with
+the 0.5 ns reserve. The transistor run is made at tt only, where the specification compares them, and the
+bench prints the model's figures at every corner that a row names. The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model
+     - transistors
+     - error
+     - run
+   * - tt, 1.2 V
+     - 1.959 ns
+     - 1.969 ns
+     - 0.52 %
+     - ``signoff sim signoff/rawhide.toml model_check --corner tt``, 5.3 CPU-minutes, 2.9 minutes of wall time
+   * - tt, 0.9 V
+     - 3.402 ns
+     - 3.43 ns (pattern, README)
+     - 0.8 %
+     - same run
+   * - ss, 0.9 V
+     - 4.776 ns
+     - 4.78 ns (read_timing at -40 C, design note 1.19)
+     - 0.1 %
+     - ``signoff sim signoff/rawhide.toml model_check --corner ss``, 3.3 CPU-minutes, no transistor run
+
+A scratch configuration holding only model_check with the model_access row at tt and the stretch row at ss
+passed ``signoff run --only spec`` (4.8 minutes of wall time, 8.8 CPU-minutes), so signoff accepts a bench
+that prints access_error_pct at tt only.
+
+6.5 Planted slip that moves the model figure
+--------------------------------------------
+
+The read is self-timed: SAE follows the sense timer's replica of the enable path and word line, not the
+selected word line, so most slips in the core's wiring either break a read or leave the access time where it
+was. The candidates below were each written into the read timing deck of the transistor macro at tt and
+1.2 V, run once with the model_check deck and measured with scripts/read_timing_check.py, against 1.969 ns for
+the committed core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip in rawhide_core
+     - reads
+     - access
+   * - sense amplifiers enabled by SNE instead of SAE
+     - 2 bit errors
+     -
+   * - sense amplifiers enabled by PCH_N
+     - 1 bit error
+     -
+   * - precharge driver fed RWL_LOW on both inputs, so precharge holds until the replica rises
+     - correct
+     - 1.965 ns
+   * - array's replica row and PCH_N ports swapped
+     - correct
+     - 2.062 ns (+4.7 %)
+   * - sense amplifiers enabled by the replica word line RWWL
+     - correct
+     - 1.733 ns (-12 %)
+   * - sense amplifiers enabled by RWL_LOW, the timer's other output
+     - correct
+     - 14.43 ns, the reads resolve after the clock falls
+
+The last one is planted (tests/faults/sense_enable_from_rwl_low.patch, a one-word change of the column loop of
+scripts/gen_netlists.py, rebuilt by ``make netlists``). The characterization wires the timer to the sense
+amplifiers itself and does not see it. In a copy with the patch, ``signoff run signoff/rawhide.toml --only
+faults`` gave model_access = 86.4 % against the limit of 15 %. That run then started the whole specification on
+a clean copy (the pattern bench first) and was stopped after 11 minutes, so the faults check itself did not
+finish here.

@@ -95,7 +95,7 @@ The table below lists every finding.
      - minor
      - 0.5 ns is added to every access time (see C2). The synthesized controller is to be measured as kit
        cells.
-     - pattern: ``access_ns``; model_check and datasheet (not built yet)
+     - pattern: ``access_ns``; model_check (``controller_reserve_ns`` of the model); datasheet (not built yet)
    * - R11
      - The row driver had 1 ns in the block table and 0.7 ns in the access split.
      - minor
@@ -107,7 +107,7 @@ The table below lists every finding.
      - note
      - The fault that must move a model figure is placed where the block simulations and the assembled macro
        differ, such as a top-level connection.
-     - faults (not built yet, listed pending)
+     - fault ``sense_enable_from_rwl_low`` on the row ``model_access`` (design notes 6.5)
    * - C1
      - RET rises in the high phase of a write that was sampled with RET low. The enables fall at once, WWL
        never rises or gives a runt pulse, and the word keeps old or mixed data through retention.

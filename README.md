@@ -96,14 +96,15 @@ The other rows of the specification are given in the table below.
 | write margin, mean less 4 sigma | 0.9 V, tt / worst (sf) | 367 / 279 mV | 100 mV | schematic |
 | array DRC in the kit's deck / LVS against cells/sram_array.sp | | 0 errors / match | 0 / match | layout |
 | array area, with replica, precharge and tie rows | | 3,496 um2 | none | layout |
-| model access against transistors | tt | not built | 15 % | listed in signoff/pending |
+| model access against transistors, read timing sequence (``signoff sim ... model_check --corner tt``, not the CI run above) | tt | 0.52 % (model 1.959 ns, transistors 1.969 ns) | 15 % | model against extracted |
+| model access (stretch, datasheet; `signoff sim ... model_check --corner ss`) | ss, 0.9 V | 4.78 ns | 8 ns, gates nothing | model |
 | controller bench and flow | | not built | | listed in signoff/pending |
 
 The verdicts of that run are SIGNOFF OPEN for signoff/rawhide.toml and SIGNOFF PASS for signoff/rawhide_array.toml
 (DRC, LVS, extraction, the extracted leakage row and the planted layout slip, caught by LVS) and for
 signoff/rawhide_schematic.toml (the schematic leakage row and the planted pull-up bulk slip, caught by the leakage
-row). In signoff/rawhide.toml every row that is built is met, and what stays open is listed in signoff/pending: the model and model_check, the controller's bench and flow, the two planted
-faults that come with them, the datasheet and the porting note, the block budgets of the enable path and the
+row). In signoff/rawhide.toml every row that is built is met, and what stays open is listed in signoff/pending: the controller's bench and flow, the planted
+controller fault that comes with them, the datasheet and the porting note, the block budgets of the enable path and the
 sense amplifier and latch at slow and cold, and the run time of the pattern bench and of the whole CI, which
 are over their targets (design notes, sections 2.1 and 2.2).
 
@@ -129,6 +130,12 @@ A block bench of benches/blocks/ runs alone at one corner with `make block BENCH
 `make crossings` runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at
 0.9 V and at 0.7 V, passives against transistors), outside CI.
 
+The real-number model (model/rawhide_model.sv, design notes section 6) takes its parameters from the block
+simulations at a corner. `make model-params` characterizes every corner through signoff and writes
+build/model/rawhide_CORNER.params, `make model-sweep` writes the model's access time against supply at each
+corner to build/model/access_vs_supply.csv, and `make model-random` runs a long random sequence of reads, writes
+and retention on the model against a scoreboard with a fixed seed. All three run outside CI.
+
 ## 5 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
@@ -149,6 +156,7 @@ The table below lists the folders.
 | benches/ | the ngspice decks that the rows name; benches/blocks/ holds block benches used while sizing |
 | scripts/ | the kit tables, netlist and stimulus generators and the measurements |
 | tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps (generated) |
+| model/ | the real-number model of the macro, its read timing and random testbenches, and its parameters at tt |
 | tests/ | pytest tests of the measurements; tests/cases/ holds inputs written for the project, tests/faults/ the planted test bugs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | mk/ | the Makefile parts that build the controller's co-simulation library and the array's GDS |
