@@ -139,7 +139,7 @@ and retention on the model against a scoreboard with a fixed seed. All three run
 ## 5 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
-specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, GNU make, a C++ compiler,
+specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13 (for the model), GNU make, a C++ compiler,
 KLayout, Magic and Netgen (which signoff calls for DRC, extraction and LVS of the drawn array), and Python 3 with
 numpy, scipy, pytest and gdstk (requirements.txt). `.ci/run` installs the packages that are missing, stops
 with a message when one of the tools is missing, and runs `make check`.
