@@ -736,6 +736,64 @@ A scratch configuration holding only model_check with the model_access row at tt
 passed ``signoff run --only spec`` (4.8 minutes of wall time, 8.8 CPU-minutes), so signoff accepts a bench
 that prints access_error_pct at tt only.
 
+6.4 Records made with the model
+-------------------------------
+
+``make model-sweep`` ran the model's read timing sequence from 0.70 V to 1.32 V in 20 mV steps with the
+parameters of each corner (``make model-params``, three corners characterized in 8.7 CPU-minutes, tt and ss
+taken from the model_check runs of 6.3). The table below gives part of build/model/access_vs_supply.csv, with
+the transistor figures of the README's CI run (pattern bench, extracted array) where one exists. A read
+that gives no valid Q within 12 ns of the CLK rise, inside the 12.5 ns high phase, is marked as failing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0.74 V
+     - 6.57 ns
+     - fails
+     - 4.04 ns
+     - 8.37 ns
+     - 5.74 ns
+   * - 0.80 V
+     - 4.84 ns (transistors 4.78)
+     - 8.28 ns
+     - 3.33 ns
+     - 5.61 ns
+     - 4.47 ns
+   * - 0.90 V
+     - 3.40 ns (3.43)
+     - 4.78 ns (4.80)
+     - 2.63 ns (2.65)
+     - 3.63 ns (3.65)
+     - 3.31 ns (3.33)
+   * - 1.20 V
+     - 1.96 ns (1.98)
+     - 2.20 ns
+     - 1.76 ns
+     - 1.91 ns
+     - 2.02 ns
+   * - 1.32 V
+     - 1.73 ns
+     - 1.87 ns
+     - 1.59 ns (1.62)
+     - 1.66 ns
+     - 1.79 ns
+
+Every model figure lies within 2 % of the transistor figure that exists, although the pattern bench times the
+worst of 48 reads and the model was fitted on one. At ss the model's access passes the specification's 8 ns
+only above about 0.80 V and fails below 0.76 V. Below 0.9 V the model extrapolates its fit.
+
+``make model-random`` ran 200,000 cycles at 0.9 V with the tt parameters and seed 2026 (49,562 reads, 73,600
+writes, 3,750 retention episodes with VDD at 0.7 V, 3.3 s of CPU) with no mismatch and no unknown Q. The
+scoreboard was checked against the model with a stage made longer than the clock period (62 mismatches in 300
+cycles) and at 0.5 V, below the stage thresholds (every read unknown).
+
 6.5 Planted slip that moves the model figure
 --------------------------------------------
 
