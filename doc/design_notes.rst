@@ -786,8 +786,8 @@ that gives no valid Q within 12 ns of the CLK rise, inside the 12.5 ns high phas
      - 1.79 ns
 
 Every model figure lies within 2 % of the transistor figure that exists, although the pattern bench times the
-worst of 48 reads and the model was fitted on one. At ss the model's access passes the specification's 8 ns
-only above about 0.80 V and fails below 0.76 V. Below 0.9 V the model extrapolates its fit.
+worst of 48 reads and the model was fitted on one. At ss the model's access stays under the specification's
+8 ns down to 0.82 V, and no read completes in the high phase below 0.76 V. Below 0.9 V the model extrapolates its fit.
 
 ``make model-random`` ran 200,000 cycles at 0.9 V with the tt parameters and seed 2026 (49,562 reads, 73,600
 writes, 3,750 retention episodes with VDD at 0.7 V, 3.3 s of CPU) with no mismatch and no unknown Q. The
