@@ -111,7 +111,7 @@ The table below lists every finding.
      - note
      - The fault that must move a model figure is placed where the block simulations and the assembled macro
        differ, such as a top-level connection.
-     - faults (not built yet, listed pending)
+     - fault ``sense_enable_from_rwl_low`` on the row ``model_access`` (design notes 8.5)
    * - C1
      - RET rises in the high phase of a write that was sampled with RET low. The enables fall at once, WWL
        never rises or gives a runt pulse, and the word keeps old or mixed data through retention.
