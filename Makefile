@@ -65,16 +65,17 @@ crossings: netlists cosim
 	@if [ -s build/crossings/failed.txt ]; then echo "crossings: these runs failed:"; \
 	    cat build/crossings/failed.txt; exit 1; fi
 
-# Datasheet butterflies at sf, the corner with the smallest read and hold SNM
-# less 4 sigma, from nominal devices
+# Datasheet plots: butterflies at sf, the corner with the smallest read and hold
+# SNM less 4 sigma, from nominal devices, and the model's access against supply
 BUTTERFLY_CORNER := sf
-datasheet-plots: netlists
+datasheet-plots: netlists model-sweep
 	$(SIGNOFF) sim $(CONFIG) read_snm --corner $(BUTTERFLY_CORNER) --at vdd=0.9 --samples 0
 	$(SIGNOFF) sim $(CONFIG) hold_snm --corner $(BUTTERFLY_CORNER) --at vdd=0.7 --samples 0
 	$(PYTHON) scripts/plot_datasheet.py butterflies --corner $(BUTTERFLY_CORNER) \
 	    --read build/signoff/rawhide.sim.read_snm/spec/read_snm/$(BUTTERFLY_CORNER)_vdd_0.9 \
 	    --hold build/signoff/rawhide.sim.hold_snm/spec/hold_snm/$(BUTTERFLY_CORNER)_vdd_0.7 \
 	    --out doc/datasheet_butterflies.png
+	$(PYTHON) scripts/plot_datasheet.py access --csv build/model/access_vs_supply.csv --out doc/datasheet_access.png
 
 # Controller through the stock ORFS flow, and its CLK to enable as kit cells
 ctrl-flow:

@@ -137,7 +137,9 @@ Retention is entered and left as follows. RET passes two flip-flops clocked by C
 rising edges after RET rises still accept a strobe, and such an access completes normally. CLK must then stop
 low, and only then may VDD fall to 0.7 V. VDD must be back at 0.9 V or more before RET falls. After RET falls,
 the first two rising edges accept no strobe, the bitlines precharge in the cycle that the second one starts,
-and the third rising edge is the first access. RET may change at any time relative to CLK.
+and the third rising edge is the first access. RET may change at any time relative to CLK. RST_N should stay high in retention. A reset
+clears the RET synchroniser, so precharge comes back on while RET is still high. The data is kept, but the
+array then leaks with its bitlines precharged, which the leakage figure does not cover.
 
 4 Timing
 ========
@@ -173,17 +175,21 @@ unless stated.
      - 40 MHz, 50 % duty cycle
      - specification
    * - access time, CLK to valid Q
-     - 4.80 ns at most
+     - 5.92 ns at most
      - ss, 0.9 V, -40 C
-     - extracted array, schematic periphery, CI run of 02d864d
+     - extracted array, schematic periphery, controller as kit-cell transistors (section 6.1)
    * - access time, CLK to valid Q
      - 1.62 ns at least
      - ff, 1.32 V, 85 C
-     - extracted array, schematic periphery, CI run of 02d864d
-   * - input setup and hold
-     - SETUP_HOLD_PENDING
-     -
-     -
+     - as above
+   * - input setup / hold at the controller's pins
+     - 1.10 / 0.28 ns
+     - kit's slow Liberty corner (1.08 V, 125 C)
+     - OpenSTA on the routed controller, 5 % derate (section 6.6)
+   * - input setup / hold at 0.9 V
+     - not characterized
+     - ss, sf, fs
+     - the kit has no Liberty below 1.08 V; every macro bench changes its inputs 7.5 ns before the CLK rise
    * - RET
      - any time relative to CLK
      - synchronised by two flip-flops
@@ -255,7 +261,10 @@ The ss and ff corners also take the kit's worst-case and best-case resistors and
 6.1 Sources
 -----------
 
-Every figure below names its source and the run that made it. "extracted" is the drawn array with its replica
+Every figure below names its source and the run that made it. The access times add two runs: CLK to Q of the
+macro, from the CI run of 02d864d (extracted array, schematic periphery, cosimulated controller), and the
+controller's read start at the same point, from tables/controller_delay.csv (section 6.6), or 0.5 ns where that
+is larger. "extracted" is the drawn array with its replica
 and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
 the controller; "schematic" is the hand-written SPICE netlists alone; "model" is the real-number SystemVerilog
 model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
@@ -293,18 +302,18 @@ each back. Its results are given in the table below (extracted array, CI run of 
      - (0.9 V)
      - 0
    * - read access, own supply (ns)
-     - 1.98
-     - 4.80
+     - 2.03
+     - 5.92
      - 1.62
-     - 3.65
-     - 3.33
+     - 4.31
+     - 3.90
      - 8 at 0.9 V
    * - read access, 0.9 V (ns)
-     - 3.43
-     - 4.80
-     - 2.65
-     - 3.65
-     - 3.33
+     - 4.04
+     - 5.92
+     - 2.94
+     - 4.31
+     - 3.90
      - 8
    * - smallest gap, far-end WWL low to precharge on (ns)
      - 0.39
@@ -321,8 +330,8 @@ each back. Its results are given in the table below (extracted array, CI run of 
      - 1.6
      - 10 at most (project)
 
-At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 4.78 ns. Read access is
-the time from CLK at the pin to the last Q bit past half the supply, plus the controller's clock-to-enable
+At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.89 ns. Read access is
+the time from CLK at the pin to the last Q bit past half the supply, plus the controller's read start
 (section 6.6).
 
 6.3 Bitcell margins
@@ -404,12 +413,102 @@ Supply current and leakage are given in the table below (CI run of 02d864d).
 6.5 Model
 ---------
 
-MODEL_PENDING
+The real-number SystemVerilog model (model/rawhide_model.sv) has the macro's pins and a real supply input. It
+contains the controller's RTL, so every rule of section 3 holds in it, and it models the core by its equations:
+the access time is the controller's read start plus the decode and word line, the bitline split to the sense
+threshold (set by the sense timer), the sense amplifier and the latch, each scaled in supply by an alpha-power
+law. A read below the read failure supply gives an unknown Q, and the stored data becomes unknown below the hold
+failure supply. Its parameters come from block simulations at each corner (scripts/characterize.py), which CI
+makes again at tt in the model_check bench. Its figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+     - source
+   * - model access against the transistors, read timing sequence
+     - 0.51 % (model 2.008 ns, transistors 2.018 ns)
+     - 15 %
+     - model against extracted array, ``signoff sim signoff/rawhide.toml model_check --corner tt``
+   * - model access
+     - 5.89 ns
+     - 8 ns (stretch row)
+     - model, ss, 0.9 V, ``signoff sim signoff/rawhide.toml model_check --corner ss``
+   * - read failure supply, nominal cell
+     - 82 mV
+     -
+     - model parameter, tt
+   * - hold failure supply, nominal cell
+     - 75 mV
+     -
+     - model parameter, tt
+
+The failure supplies are those of the nominal cell, whose butterflies keep an eye down to less than 0.1 V. They
+are not the macro's operating limits, which are set by the periphery and given in section 5.
 
 6.6 Controller
 --------------
 
-CONTROLLER_PENDING
+The controller is synthesised into the kit's standard cells by the stock OpenROAD flow (scripts/ctrl_flow.sh)
+at 40 MHz, and its timing is checked at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners with a 5 % derate. Its figures are given in the table below (``signoff sim signoff/rawhide.toml
+ctrl_flow``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - route violations
+     - 0
+     - 0
+   * - worst setup slack, slow / fast
+     - 6.02 / 6.82 ns
+     - 0 ns at least
+   * - worst hold slack, slow / fast
+     - 0.49 / 0.15 ns
+     - 0 ns at least
+   * - cells and area, routed
+     - 223 cells, 3,264 um2
+     -
+   * - input setup and hold at its pins, slow / fast Liberty
+     - 1.10 / 0.50 ns and 0.28 / 0.18 ns
+     -
+
+The kit has no Liberty below 1.08 V, so the controller's delay at the macro's corners is taken from its
+synthesized netlist simulated as kit-cell transistors, with the core's input blocks as its loads (the ctrl_delay
+bench). Its read start, the time from the CLK rise of a read to its last leading enable edge, is given in the
+table below (tables/controller_delay.csv, generated by ``make controller-table``). It is added to every access
+time in this datasheet, or the 0.5 ns reserve where that is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - own supply
+     - 0.55 ns
+     - 1.61 ns
+     - 0.39 ns (0.5 ns added)
+     - 1.16 ns
+     - 1.07 ns
+   * - 0.9 V
+     - 1.10 ns
+     - 1.61 ns
+     - 0.79 ns
+     - 1.16 ns
+     - 1.07 ns
+
+The routed netlist, with its clock tree and port buffers, took 0.57 ns more at ss in one run (design notes
+section 7.2), which the figures above leave out. With it, the slowest access (ss) would still be 1.5 ns inside
+the 8 ns limit.
 
 6.7 Project figures
 -------------------
@@ -432,12 +531,12 @@ results are given in the table below (CI run of 02d864d).
      - extracted
    * - read access of the first read after retention
      - ss / ff
-     - 4.79 / 1.60 ns
+     - 5.91 / 1.60 ns
      - 8 ns
      - extracted
    * - read access, one write and two reads
      - ss, 0.9 V, -40 C / 85 C
-     - 4.78 / 4.28 ns
+     - 5.89 / 5.19 ns
      - 8 ns
      - extracted
    * - bitline split at SAE less the sense amplifier offset, mean less 4 sigma
@@ -461,7 +560,13 @@ action of the cell.
 
 .. image:: datasheet_butterflies.png
 
-ACCESS_PLOT_PENDING
+The read access time against supply at each corner, from the model with the parameters characterized at that
+corner, is shown below (``make datasheet-plots``, generated by scripts/plot_datasheet.py from the sweep of
+scripts/model_records.py). Each corner keeps its process and temperature while the supply is swept. The model
+agrees with the transistors within 1 % where both exist, except ff at 0.9 V (4.8 % high, design notes 8.4), and
+extrapolates below 0.9 V. At ss the access stays within 8 ns down to 0.84 V.
+
+.. image:: datasheet_access.png
 
 The drawn array is shown below (``make layout-plot``, generated by scripts/plot_layout.py from the GDS that
 layout/sram_array.py writes).

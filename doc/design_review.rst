@@ -8,7 +8,7 @@ rawhide-store design review findings
 The plan of the macro was read against the specification before design work started, looking for cases that
 break it at the worst corner with real loads. A second reading of the plan and the specification added three
 cases (C1 to C3). The macro as first landed, every block as first-cut transistors, was then read again with its
-CI run on a fresh clone, which added R13 to R18. Each finding below names its failing case, its severity, the fix taken into the design and the
+CI run on a fresh clone, which added R13 to R18. R19 came from the controller testbench. Each finding below names its failing case, its severity, the fix taken into the design and the
 bench or run that covers it. Severity is serious (a wrong bit or a broken row), moderate (a hole in the checks
 that could hide a serious fault) or minor.
 
@@ -184,6 +184,16 @@ The table below lists every finding.
      - The sequences bench writes the opposite value into rows 5 and 10 and reads each in the next cycle, and
        writes row 4 right after a read of row 3.
      - row ``sequences``
+   * - R19
+     - RST_N asserted in retention, with CLK stopped and RET high. Reset clears the RET synchroniser, so
+       precharge turns on at once and the bitlines are pulled to VDD. The data is kept, but the array leaks
+       with precharge on, which the leakage row does not cover. Found while the controller testbench was
+       written.
+     - minor
+     - None in the logic, because a precharge cut-off taken from RET directly while ready is low races the
+       synchroniser as ready returns. The datasheet and README state that RST_N should stay high in
+       retention.
+     - none; the controller testbench does not flag it
 
 3 Kit rules measured by the project
 ===================================

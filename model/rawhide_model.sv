@@ -45,6 +45,7 @@ module rawhide_model (
     // ------------------------------------------------------------------------
     real reference_v;
     real controller_reserve_ns;
+    real controller_ns, controller_v, controller_vt, controller_alpha;
     real enable_ns, enable_vt, enable_alpha;
     real decode_ns, decode_vt, decode_alpha;
     real split_ns,  split_vt,  split_alpha;
@@ -53,7 +54,7 @@ module rawhide_model (
     real read_fail_v;
     real hold_fail_v;
 
-    localparam int PARAMETER_COUNT = 19;
+    localparam int PARAMETER_COUNT = 23;
 
     task automatic load_parameters;
         string path, line, name, extra;
@@ -84,23 +85,27 @@ module rawhide_model (
                 $fatal(1, "rawhide_model: %s: cannot read the line '%s'", path, line);
             if      (name == "reference_v"          ) begin reference_v           = value; index =  0; end
             else if (name == "controller_reserve_ns") begin controller_reserve_ns = value; index =  1; end
-            else if (name == "enable_ns"            ) begin enable_ns             = value; index =  2; end
-            else if (name == "enable_vt"            ) begin enable_vt             = value; index =  3; end
-            else if (name == "enable_alpha"         ) begin enable_alpha          = value; index =  4; end
-            else if (name == "decode_ns"            ) begin decode_ns             = value; index =  5; end
-            else if (name == "decode_vt"            ) begin decode_vt             = value; index =  6; end
-            else if (name == "decode_alpha"         ) begin decode_alpha          = value; index =  7; end
-            else if (name == "split_ns"             ) begin split_ns              = value; index =  8; end
-            else if (name == "split_vt"             ) begin split_vt              = value; index =  9; end
-            else if (name == "split_alpha"          ) begin split_alpha           = value; index = 10; end
-            else if (name == "sense_ns"             ) begin sense_ns              = value; index = 11; end
-            else if (name == "sense_vt"             ) begin sense_vt              = value; index = 12; end
-            else if (name == "sense_alpha"          ) begin sense_alpha           = value; index = 13; end
-            else if (name == "latch_ns"             ) begin latch_ns              = value; index = 14; end
-            else if (name == "latch_vt"             ) begin latch_vt              = value; index = 15; end
-            else if (name == "latch_alpha"          ) begin latch_alpha           = value; index = 16; end
-            else if (name == "read_fail_v"          ) begin read_fail_v           = value; index = 17; end
-            else if (name == "hold_fail_v"          ) begin hold_fail_v           = value; index = 18; end
+            else if (name == "controller_ns"        ) begin controller_ns         = value; index =  2; end
+            else if (name == "controller_v"         ) begin controller_v          = value; index =  3; end
+            else if (name == "controller_vt"        ) begin controller_vt         = value; index =  4; end
+            else if (name == "controller_alpha"     ) begin controller_alpha      = value; index =  5; end
+            else if (name == "enable_ns"            ) begin enable_ns             = value; index =  6; end
+            else if (name == "enable_vt"            ) begin enable_vt             = value; index =  7; end
+            else if (name == "enable_alpha"         ) begin enable_alpha          = value; index =  8; end
+            else if (name == "decode_ns"            ) begin decode_ns             = value; index =  9; end
+            else if (name == "decode_vt"            ) begin decode_vt             = value; index = 10; end
+            else if (name == "decode_alpha"         ) begin decode_alpha          = value; index = 11; end
+            else if (name == "split_ns"             ) begin split_ns              = value; index = 12; end
+            else if (name == "split_vt"             ) begin split_vt              = value; index = 13; end
+            else if (name == "split_alpha"          ) begin split_alpha           = value; index = 14; end
+            else if (name == "sense_ns"             ) begin sense_ns              = value; index = 15; end
+            else if (name == "sense_vt"             ) begin sense_vt              = value; index = 16; end
+            else if (name == "sense_alpha"          ) begin sense_alpha           = value; index = 17; end
+            else if (name == "latch_ns"             ) begin latch_ns              = value; index = 18; end
+            else if (name == "latch_vt"             ) begin latch_vt              = value; index = 19; end
+            else if (name == "latch_alpha"          ) begin latch_alpha           = value; index = 20; end
+            else if (name == "read_fail_v"          ) begin read_fail_v           = value; index = 21; end
+            else if (name == "hold_fail_v"          ) begin hold_fail_v           = value; index = 22; end
             else
                 $fatal(1, "rawhide_model: %s: unknown parameter %s", path, name);
             if (given[index])
@@ -119,13 +124,27 @@ module rawhide_model (
     // ------------------------------------------------------------------------
     // Access time
     // ------------------------------------------------------------------------
-    // Alpha-power law scaled from the reference supply; a stage with no drive
-    // above its threshold returns -1.
-    function automatic real stage(real delay_ref, real vt, real alpha, real supply);
+    // Alpha-power law scaled from the supply at which the delay was measured;
+    // a stage with no drive above its threshold returns -1.
+    function automatic real scaled(real delay_ref, real vt, real alpha, real supply_ref, real supply);
         if (supply <= vt)
             return -1.0;
         return delay_ref * (supply / ((supply - vt) ** alpha))
-                         / (reference_v / ((reference_v - vt) ** alpha));
+                         / (supply_ref / ((supply_ref - vt) ** alpha));
+    endfunction
+
+    function automatic real stage(real delay_ref, real vt, real alpha, real supply);
+        return scaled(delay_ref, vt, alpha, reference_v, supply);
+    endfunction
+
+    // The controller's read start is measured at the corner's own supply. The
+    // reserve is kept for its flip-flops where the measured delay is smaller.
+    function automatic real controller_delay(real supply);
+        real delay;
+        delay = scaled(controller_ns, controller_vt, controller_alpha, controller_v, supply);
+        if (delay < 0.0)
+            return -1.0;
+        return delay > controller_reserve_ns ? delay : controller_reserve_ns;
     endfunction
 
     function automatic real access_ns(real supply);
@@ -135,7 +154,9 @@ module rawhide_model (
         parts[2] = stage(split_ns,  split_vt,  split_alpha,  supply);
         parts[3] = stage(sense_ns,  sense_vt,  sense_alpha,  supply);
         parts[4] = stage(latch_ns,  latch_vt,  latch_alpha,  supply);
-        access_ns = controller_reserve_ns;
+        access_ns = controller_delay(supply);
+        if (access_ns < 0.0)
+            return -1.0;
         foreach (parts[i]) begin
             if (parts[i] < 0.0)
                 return -1.0;

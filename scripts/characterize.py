@@ -21,6 +21,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import controller_table  # noqa: E402
 import pattern_check as check  # noqa: E402
 import rawhide_pattern as seq  # noqa: E402
 import snm  # noqa: E402
@@ -33,8 +34,11 @@ ROOT = Path(__file__).resolve().parents[1]
 STAGES = ("enable", "decode", "split", "sense", "latch")
 FIT_SUPPLIES = (0.9, 1.0, 1.1, 1.2, 1.32)
 REFERENCE_V = 1.2
-CONTROLLER_RESERVE_NS = check.CONTROLLER_RESERVE_NS
+CONTROLLER_RESERVE_NS = controller_table.CONTROLLER_RESERVE_NS
 JOBS = 2
+
+# Process and temperature at which the controller table holds three supplies
+CONTROLLER_LAW = ("tt", 27.0)
 
 # Read path run
 READ_ROW = 10
@@ -358,8 +362,13 @@ def run_decks(folder, header, netlist, supplies, jobs=JOBS):
         raise CharacterizeError("; ".join(failures))
 
 
-def analyse(folder, supplies):
-    """Parameters of the model from the runs in folder, with the stage delays and fit residuals behind them."""
+def analyse(folder, supplies, controller):
+    """Parameters of the model from the runs in folder, with the stage delays and fit residuals behind them.
+
+    controller is (read start in ns, supply, Vt, alpha) from controller_point: the controller's read start at
+    the corner, which the ctrl_delay bench measures on the synthesized netlist and tables/controller_delay.csv
+    holds, and its law in supply.
+    """
     folder = Path(folder)
     measured = {}
     for supply in supplies:
@@ -369,7 +378,9 @@ def analyse(folder, supplies):
             raise CharacterizeError(str(error)) from None
         measured[supply] = stage_delays(columns, supply)
 
-    parameters = {"reference_v": REFERENCE_V, "controller_reserve_ns": CONTROLLER_RESERVE_NS}
+    parameters = {"reference_v": REFERENCE_V, "controller_reserve_ns": CONTROLLER_RESERVE_NS,
+                  "controller_ns": controller[0], "controller_v": controller[1],
+                  "controller_vt": controller[2], "controller_alpha": controller[3]}
     fits = {}
     for stage in STAGES:
         delay_ref, vt, alpha, worst_pct = fit_alpha_power(supplies, [measured[v][0][stage] * 1e9 for v in supplies])
@@ -388,9 +399,31 @@ def analyse(folder, supplies):
     return parameters, measured, fits
 
 
+def controller_point(process, vdd, temp, table=None):
+    """(read start, supply, Vt, alpha) of the controller at the corner, from tables/controller_delay.csv.
+
+    The read start is the corner's own. Its law in supply is fitted to the table's points at the process and
+    temperature of CONTROLLER_LAW, the only ones measured at three supplies, and is taken for every corner.
+    """
+    entries = controller_table.read_table(table)
+    process_law, temp_law = CONTROLLER_LAW
+    points = sorted((vdd_point, delay) for (process_point, vdd_point, temp_point), delay in entries.items()
+                    if process_point == process_law and temp_point == temp_law)
+    if len(points) < 3:
+        raise CharacterizeError(f"the controller table has {len(points)} supplies at {process_law}, {temp_law} C; "
+                                "3 are needed for its law in supply")
+    supplies, delays = zip(*points)
+    _, vt, alpha, worst_pct = fit_alpha_power(supplies, delays)
+    if worst_pct > FIT_TOLERANCE_PCT:
+        raise CharacterizeError(f"controller: alpha-power fit off by {worst_pct:.1f} %")
+    return controller_table.read_start_ns(process, vdd, temp, table), float(vdd), vt, alpha
+
+
 def model_access_ns(parameters, vdd):
     """Access time that the model computes, for the figures printed here."""
-    total = parameters["controller_reserve_ns"]
+    controller = float(alpha_power(vdd, parameters["controller_ns"], parameters["controller_vt"],
+                                   parameters["controller_alpha"], parameters["controller_v"]))
+    total = max(parameters["controller_reserve_ns"], controller)
     for stage in STAGES:
         total += float(alpha_power(vdd, parameters[f"{stage}_ns"], parameters[f"{stage}_vt"],
                                    parameters[f"{stage}_alpha"], parameters["reference_v"]))
@@ -430,11 +463,12 @@ def main(argv=None):
         folder = Path(args.dir, "characterize")
         supplies = fit_supplies(corner_vdd)
         run_decks(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), supplies, args.jobs)
-        parameters, measured, fits = analyse(folder, supplies)
+        controller = controller_point(os.environ["SIGNOFF_PROCESS"], corner_vdd, os.environ["SIGNOFF_TEMP"])
+        parameters, measured, fits = analyse(folder, supplies, controller)
         out = Path(args.out) if args.out else Path(args.dir, "rawhide.params")
         write_parameters(out, parameters, args.corner, os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_TEMP"],
                          {supply: delays for supply, (delays, _) in measured.items()})
-    except (CharacterizeError, ValueError, OSError) as error:
+    except (CharacterizeError, controller_table.TableError, ValueError, OSError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
 
@@ -443,7 +477,7 @@ def main(argv=None):
     for stage in STAGES:
         print(f"{stage}_ns = {delays[stage] * 1e9:.6g}")
     print(f"block_clk_to_q_ns = {clk_to_q:.6g}")
-    print(f"block_access_ns = {clk_to_q + CONTROLLER_RESERVE_NS:.6g}")
+    print(f"block_access_ns = {clk_to_q + max(CONTROLLER_RESERVE_NS, controller[0]):.6g}")
     print(f"model_access_ns = {model_access_ns(parameters, corner_vdd):.6g}")
     print(f"fit_error_pct = {max(fits.values()):.6g}")
     print(f"read_fail_v = {parameters['read_fail_v']:.6g}")

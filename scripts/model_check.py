@@ -55,9 +55,10 @@ def macro_deck(header, netlist, root=ROOT, deck=MACRO_DECK):
     return "\n".join(lines) + "\n"
 
 
-def transistor_access_ns(folder, vdd):
+def transistor_access_ns(folder, vdd, controller_ns):
     try:
-        figures = check.analyse(check.load(Path(folder, "read_timing.txt")), timing.read_timing_sequence(), vdd)
+        figures = check.analyse(check.load(Path(folder, "read_timing.txt")), timing.read_timing_sequence(), vdd,
+                                controller_ns)
     except check.WaveformError as error:
         raise ModelCheckError(f"transistor run: {error}") from None
     if figures["bit_errors"] or figures["missing_transitions"] or "access_ns" not in figures:
@@ -143,14 +144,16 @@ def main(argv=None):
         if failures:
             raise ModelCheckError("; ".join(failures))
 
-        parameters, measured, _ = ch.analyse(folder / "characterize", supplies)
+        controller = ch.controller_point(environment["PROCESS"], vdd, environment["TEMP"])
+        parameters, measured, _ = ch.analyse(folder / "characterize", supplies, controller)
         parameters_path = folder / "rawhide.params"
         ch.write_parameters(parameters_path, parameters, environment["CORNER"], environment["PROCESS"],
                             environment["TEMP"], {supply: delays for supply, (delays, _) in measured.items()})
         model = model_access_ns(parameters_path, vdd, folder / "model")
         model_datasheet = model_access_ns(parameters_path, DATASHEET_V, folder / "model_datasheet")
-        transistors = transistor_access_ns(folder / "macro", vdd) if compare else None
-    except (ModelCheckError, ch.CharacterizeError, ValueError, OSError) as error:
+        controller_ns = max(ch.CONTROLLER_RESERVE_NS, controller[0])
+        transistors = transistor_access_ns(folder / "macro", vdd, controller_ns) if compare else None
+    except (ModelCheckError, ch.CharacterizeError, ch.controller_table.TableError, ValueError, OSError) as error:
         print(f"model_check: {error}", file=sys.stderr)
         return 1
 

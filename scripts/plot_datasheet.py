@@ -6,8 +6,8 @@
 
 butterflies: read and hold butterflies of one corner, from the wrdata curves
 of the read_snm and hold_snm benches (nominal devices).
-access: access time against supply at each corner, from the model's CSV
-(corner, vdd, access_ns, one row a point).
+access: access time against supply at each corner, from the model's sweep
+(scripts/model_records.py: corner, vdd_v, access_ns, read; one row a point).
 """
 
 import argparse
@@ -69,18 +69,23 @@ def plot_butterflies(args):
 # Access time against supply
 # ----------------------------------------------------------------------------
 def read_access(path):
+    """{corner: [(vdd, access_ns)]} from the model's sweep; points where the read fails are left out."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: file not found")
     series = {}
     with path.open() as handle:
         reader = csv.DictReader(line for line in handle if not line.startswith("#"))
-        missing = {"corner", "vdd", "access_ns"} - set(reader.fieldnames or [])
+        missing = {"corner", "vdd_v", "access_ns", "read"} - set(reader.fieldnames or [])
         if missing:
             raise PlotError(f"{path}: columns {sorted(missing)} missing")
         for number, row in enumerate(reader, start=2):
+            if row["read"] not in ("ok", "fails"):
+                raise PlotError(f"{path}:{number}: read is {row['read']!r}, not ok or fails")
+            if row["read"] == "fails":
+                continue
             try:
-                vdd, access = float(row["vdd"]), float(row["access_ns"])
+                vdd, access = float(row["vdd_v"]), float(row["access_ns"])
             except (TypeError, ValueError):
                 raise PlotError(f"{path}:{number}: not a number") from None
             series.setdefault(row["corner"], []).append((vdd, access))

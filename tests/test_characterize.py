@@ -191,7 +191,7 @@ def test_failed_ngspice_run_raises(tmp_path):
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(ch.CharacterizeError):
-        ch.analyse(tmp_path, [1.2])
+        ch.analyse(tmp_path, [1.2], (0.55, 1.2, 0.6, 1.3))
 
 
 # ----------------------------------------------------------------------------
@@ -225,3 +225,35 @@ def test_error_pct_both_ways():
     assert mc.error_pct(1.7, 2.0) == pytest.approx(15.0)
     with pytest.raises(mc.ModelCheckError):
         mc.error_pct(2.0, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Controller law
+# ----------------------------------------------------------------------------
+def controller_rows(path, rows):
+    lines = ["process,vdd,temp,read_start_ns"] + [",".join(map(str, row)) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_controller_law_recovered_from_the_table(tmp_path):
+    law = [(vdd, float(ch.alpha_power(vdd, 0.55, 0.6, 1.3))) for vdd in (0.8, 0.9, 1.2)]
+    table = controller_rows(tmp_path / "table.csv", [("tt", vdd, 27, f"{delay:.6f}") for vdd, delay in law]
+                            + [("ss", 0.9, -40, "1.612")])
+    delay, vdd, vt, alpha = ch.controller_point("ss", 0.9, -40, table)
+    assert (delay, vdd) == (1.612, 0.9)
+    assert vt == pytest.approx(0.6, abs=0.01)
+    assert alpha == pytest.approx(1.3, abs=0.02)
+
+
+def test_controller_law_needs_three_supplies(tmp_path):
+    table = controller_rows(tmp_path / "table.csv", [("tt", 1.2, 27, "0.55"), ("tt", 0.9, 27, "1.10")])
+    with pytest.raises(ch.CharacterizeError, match="3 are needed"):
+        ch.controller_point("tt", 1.2, 27, table)
+
+
+def test_controller_point_missing_corner_fails(tmp_path):
+    law = [("tt", vdd, 27, f"{float(ch.alpha_power(vdd, 0.55, 0.6, 1.3)):.6f}") for vdd in (0.8, 0.9, 1.2)]
+    table = controller_rows(tmp_path / "table.csv", law)
+    with pytest.raises(ch.controller_table.TableError):
+        ch.controller_point("ff", 1.32, 85, table)

@@ -18,7 +18,8 @@ STAGES = [(0.2, 0.3, 1.3), (0.4, 0.3, 1.3), (0.5, 0.4, 1.5), (0.2, 0.3, 1.3), (0
 
 
 def expected_access(vdd):
-    total = 0.5
+    delay, vt, alpha = STAGES[0]
+    total = max(0.5, 0.4 * (vdd / (vdd - vt) ** alpha) / (1.2 / (1.2 - vt) ** alpha))
     for delay, vt, alpha in STAGES:
         total += delay * (vdd / (vdd - vt) ** alpha) / (1.2 / (1.2 - vt) ** alpha)
     return total

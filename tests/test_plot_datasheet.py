@@ -16,7 +16,7 @@ def write(path, text):
 
 
 def test_access_points_sorted_by_supply(tmp_path):
-    table = write(tmp_path / "access.csv", "# model\ncorner,vdd,access_ns\ntt,1.2,2.0\ntt,0.9,3.5\nss,0.9,4.9\n")
+    table = write(tmp_path / "access.csv", "# model\ncorner,vdd_v,access_ns,read\ntt,1.2,2.0,ok\ntt,0.9,3.5,ok\nss,0.9,4.9,ok\nss,0.7,,fails\n")
     series = plot_datasheet.read_access(table)
     assert series["tt"] == [(0.9, 3.5), (1.2, 2.0)]
     assert series["ss"] == [(0.9, 4.9)]
@@ -28,18 +28,24 @@ def test_access_missing_file_fails(tmp_path):
 
 
 def test_access_garbled_value_fails(tmp_path):
-    table = write(tmp_path / "access.csv", "corner,vdd,access_ns\ntt,1.2,fast\n")
+    table = write(tmp_path / "access.csv", "corner,vdd_v,access_ns,read\ntt,1.2,fast,ok\n")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.read_access(table)
 
 
 def test_access_missing_column_fails(tmp_path):
-    table = write(tmp_path / "access.csv", "corner,vdd\ntt,1.2\n")
+    table = write(tmp_path / "access.csv", "corner,vdd_v,read\ntt,1.2,ok\n")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.read_access(table)
 
 
 def test_access_empty_table_fails(tmp_path):
-    table = write(tmp_path / "access.csv", "corner,vdd,access_ns\n")
+    table = write(tmp_path / "access.csv", "corner,vdd_v,access_ns,read\n")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.read_access(table)
+
+
+def test_access_unknown_read_state_fails(tmp_path):
+    table = write(tmp_path / "access.csv", "corner,vdd_v,access_ns,read\ntt,1.2,2.0,maybe\n")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.read_access(table)

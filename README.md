@@ -58,18 +58,26 @@ RET passes two flops clocked by CLK before it acts. The two rising edges after R
 and such an access completes normally. CLK must then stop low, and only then may VDD fall to 0.7 V. VDD must be
 back at 0.9 V or more before RET falls. After RET falls, the first two rising edges accept no strobe, the
 bitlines precharge in the cycle that the second one starts, and the third rising edge is the first access. RET may change at any
-time relative to CLK.
+time relative to CLK. RST_N should stay high in retention. A reset
+clears the RET synchroniser, so precharge comes back on while RET is still high. The data is kept, but the
+array then leaks with its bitlines precharged, which the leakage figure does not cover.
 
 ## 3 Results
 
-The figures below are from `.ci/run` of 2026-12-25 on a fresh clone of commit 02d864d with an empty HOME, which
-runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
-signoff/rawhide_schematic.toml. Later commits changed documents only. In the source column, "extracted" means
-the drawn 16 x 16 array with its replica and precharge rows, simulated from its extracted layout (capacitance
-only), beside the schematic periphery and the cosimulated controller; "schematic" means the hand-written SPICE
-netlists alone. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V, -40 C), ff (1.32 V, 85 C),
-sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4 sigma of 100 fixed-seed
+The transistor figures below are from `.ci/run` of 2026-12-25 on a fresh clone of commit 02d864d with an empty
+HOME, which runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
+signoff/rawhide_schematic.toml. In the source column, "extracted" means the drawn 16 x 16 array with its replica
+and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
+the cosimulated controller; "schematic" means the hand-written SPICE netlists alone; "model" means the
+real-number model. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V, -40 C), ff (1.32 V,
+85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4 sigma of 100 fixed-seed
 mismatch samples.
+
+Every access time adds the controller's read start to CLK to Q of that run: the time from the CLK rise of a
+read to its last leading enable edge, measured on the synthesized controller as kit-cell transistors (the
+ctrl_delay bench) and kept in tables/controller_delay.csv, or 0.5 ns where that is larger (design notes 7.3).
+The CI run of 02d864d added 0.5 ns everywhere, so its access times are given here with the table's figure in
+its place, which the macro benches now add themselves.
 
 The main function, the pattern test, is given in the table below.
 
@@ -77,10 +85,10 @@ The main function, the pattern test, is given in the table below.
 |---|---|---|---|---|
 | bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | extracted |
 | bit errors (stretch) | tt, 0.8 V | 0 | 0 | extracted |
-| read access, CLK to Q plus 0.5 ns for the controller | tt / ff | 1.98 / 1.62 ns | none | extracted |
-| read access | ss / sf / fs, 0.9 V | 4.80 / 3.65 / 3.33 ns | 8 ns | extracted |
-| read access | tt / ff, 0.9 V | 3.43 / 2.65 ns | 8 ns | extracted |
-| read access (stretch) | tt, 0.8 V | 4.78 ns | none | extracted |
+| read access, CLK to Q plus the controller's read start | tt / ff | 2.03 / 1.62 ns | none | extracted |
+| read access | ss / sf / fs, 0.9 V | 5.92 / 4.31 / 3.90 ns | 8 ns | extracted |
+| read access | tt / ff, 0.9 V | 4.04 / 2.94 ns | 8 ns | extracted |
+| read access (stretch) | tt, 0.8 V | 5.89 ns | none | extracted |
 | smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.27 ns | at least 0.1 ns (project) | extracted |
 | highest WL or WWL of a row not accessed | worst, ff | 2.29 % of VDD | at most 10 % (project) | extracted |
 | expected Q transitions that never came | every run | 0 | 0 (project) | extracted |
@@ -92,9 +100,9 @@ below.
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
 | bit errors: opposite-value reads, write after read, retention at 0.7 V, every word read back | ss / ff | 0 / 0 | 0 | extracted |
-| read access of the first read after retention | ss / ff | 4.79 / 1.60 ns | 8 ns | extracted |
+| read access of the first read after retention | ss / ff | 5.91 / 1.60 ns | 8 ns | extracted |
 | smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.27 ns / 2.40 % of VDD | at least 0.1 ns / at most 10 % | extracted |
-| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 4.78 / 4.28 ns | 8 ns | extracted |
+| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 5.89 / 5.19 ns | 8 ns | extracted |
 | bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 264 / 259 / 442 mV | 50 mV | schematic column, extracted wire loads |
 | read of the opposite value just written, every sample | ss / sf / fs | 0 errors | 0 | schematic column, extracted wire loads |
 | sense amplifier input offset, sigma | ss / sf / fs | 13.0 / 13.2 / 13.0 mV | none | schematic |
@@ -112,17 +120,27 @@ The other rows of the specification are given in the table below.
 | write margin, mean less 4 sigma | 0.9 V, tt / worst (sf) | 367 / 279 mV | 100 mV | schematic |
 | array DRC in the kit's deck / LVS against cells/sram_array.sp | | 0 errors / match | 0 / match | layout |
 | array area, with replica, precharge and tie rows | | 3,496 um2 | none | layout |
-| model access against transistors, read timing sequence (``signoff sim ... model_check --corner tt``, not the CI run above) | tt | 0.52 % (model 1.959 ns, transistors 1.969 ns) | 15 % | model against extracted |
-| model access (stretch, datasheet; `signoff sim ... model_check --corner ss`) | ss, 0.9 V | 4.78 ns | 8 ns, gates nothing | model |
-| controller bench and flow | | not built | | listed in signoff/pending |
 
-The verdicts of that run are SIGNOFF OPEN for signoff/rawhide.toml and SIGNOFF PASS for signoff/rawhide_array.toml
-(DRC, LVS, extraction, the extracted leakage row and the planted layout slip, caught by LVS) and for
-signoff/rawhide_schematic.toml (the schematic leakage row and the planted pull-up bulk slip, caught by the leakage
-row). In signoff/rawhide.toml every row that is built is met, and what stays open is listed in signoff/pending: the controller's bench and flow, the planted
-controller fault that comes with them, the datasheet and the porting note, the block budgets of the enable path and the
-sense amplifier and latch at slow and cold, and the run time of the pattern bench and of the whole CI, which
-are over their targets (design notes, sections 2.1 and 2.2).
+The model, the controller and the planted faults that come with them were added after that CI run. Their
+figures, from the `signoff sim` runs named in the design notes, are given in the table below.
+
+| figure | condition | result | limit | source |
+|---|---|---|---|---|
+| model access against transistors, read timing sequence | tt | 0.51 % (model 2.008 ns, transistors 2.018 ns) | 15 % | model against extracted (design notes 8.3) |
+| model access (stretch) | ss, 0.9 V | 5.89 ns | 8 ns | model (design notes 8.3) |
+| controller bench: failures / unknown outputs after reset | Icarus, seed 1597, 4,000 random cycles and the review's cases | 0 / 0 | 0 / 0 | RTL and model (design notes 6) |
+| controller, stock OpenROAD flow: route violations | | 0 | 0 | routed (design notes 7.1) |
+| controller setup / hold slack, slow and fast Liberty, 5 % derate | worst | 6.02 / 0.15 ns | at least 0 | routed (design notes 7.1) |
+| controller CLK to slowest enable, synthesized netlist as kit cells | tt / ss / ff / sf / fs | 0.62 / 1.82 / 0.44 / 1.29 / 1.24 ns | none | schematic (design notes 7.2) |
+| planted slips caught: sense enable from RWL_LOW / write enable not gated by ready / address register not cleared | | model_access / ctrl_bench / ctrl_reset | caught | fault runs (design notes 6 and 8.5) |
+
+The verdicts of the CI run of 02d864d were SIGNOFF OPEN for signoff/rawhide.toml, with only rows of parts not
+built then left open, and SIGNOFF PASS for signoff/rawhide_array.toml (DRC, LVS, extraction, the extracted
+leakage row and the planted layout slip, caught by LVS) and for signoff/rawhide_schematic.toml (the schematic
+leakage row and the planted pull-up bulk slip, caught by the leakage row). signoff/pending now lists only the
+project's own targets that are not met: the block budgets of the enable path and of the sense amplifier and
+latch at slow and cold, and the run time of the pattern bench and of the whole CI (design notes, sections 1.13,
+2.1 and 2.2). The datasheet (doc/datasheet.rst) gives every figure by corner.
 
 ## 4 Quick start
 
@@ -141,8 +159,10 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, with slack at slow and fast | 70 s |
 | `make ctrl-delay CORNER=corner` | CLK to each enable of the synthesized controller as kit-cell transistors | 2 min |
 | `make controller-table` | remakes tables/controller_delay.csv from nine ctrl_delay runs | 11 min on 2 cores |
-MODEL_TARGETS
-| `make datasheet-plots` | the butterflies of the datasheet | 3 s |
+| `make -j2 model-params` | characterizes the model at every corner into build/model/, and copies tt to model/rawhide_tt.params | 6 min on 2 cores |
+| `make model-sweep` | the model's access time against supply at each corner (build/model/access_vs_supply.csv) | 10 s once the parameters exist |
+| `make model-random` | 200,000 random cycles of the model against a scoreboard, seed 2026 | 4 s |
+| `make datasheet-plots` | the butterflies and the access against supply of the datasheet | 6 s once the model parameters exist |
 | `make layout-plot` | the array layout plot of the datasheet | 2 s |
 
 `make check` runs `signoff run signoff/rawhide.toml` (the macro, with the drawn array simulated from its
