@@ -137,9 +137,11 @@ Retention is entered and left as follows. RET passes two flip-flops clocked by C
 rising edges after RET rises still accept a strobe, and such an access completes normally. CLK must then stop
 low, and only then may VDD fall to 0.7 V. VDD must be back at 0.9 V or more before RET falls. After RET falls,
 the first two rising edges accept no strobe, the bitlines precharge in the cycle that the second one starts,
-and the third rising edge is the first access. RET may change at any time relative to CLK. RST_N should stay high in retention. A reset
-clears the RET synchroniser, so precharge comes back on while RET is still high. The data is kept, but the
-array then leaks with its bitlines precharged, which the leakage figure does not cover.
+and the third rising edge is the first access. RET may change at any time relative to CLK.
+
+RST_N should stay high in retention. A reset clears the RET synchroniser, so precharge comes back on while RET
+is still high. The data is kept, but the array then leaks with its bitlines precharged, which the leakage
+figure does not cover.
 
 4 Timing
 ========
@@ -149,16 +151,17 @@ hold time after each rising edge of CLK. Q changes one access time after the CLK
 
 .. code-block:: text
 
-            setup hold
-             |<-->|<>|
-    CLK   ___|    ____________          ____________          ________
-          ________|            |________|            |________|
-    A,D   ==X  word 5, data   X==========X  word 5    X===============
-    WR    __/                 \________________________________________
-    RD    _____________________/                     \_________________
-    Q     ======================================X  data of word 5  ====
-                                         |<-------->|
-                                          access time (CLK to Q)
+                      write                       read
+                     ______________              ______________
+    CLK   __________|              |____________|              |_______
+                    :                           :
+    A     =====X==== 5 ====X=============X===== 5 ====X=================
+    D     =====X=== data ==X=======================================
+    WR    _____/            \___________________________________________
+    RD    _____________________________/              \_________________
+    Q     ================== old =========================X== data ====
+               |<-->|<-->|                      |<------->|
+               setup hold                       access time
 
 The timing figures at the pins are given in the table below, for 40 MHz and 0.9 V at the slowest corner
 unless stated.

@@ -58,9 +58,11 @@ RET passes two flops clocked by CLK before it acts. The two rising edges after R
 and such an access completes normally. CLK must then stop low, and only then may VDD fall to 0.7 V. VDD must be
 back at 0.9 V or more before RET falls. After RET falls, the first two rising edges accept no strobe, the
 bitlines precharge in the cycle that the second one starts, and the third rising edge is the first access. RET may change at any
-time relative to CLK. RST_N should stay high in retention. A reset
-clears the RET synchroniser, so precharge comes back on while RET is still high. The data is kept, but the
-array then leaks with its bitlines precharged, which the leakage figure does not cover.
+time relative to CLK.
+
+RST_N should stay high in retention. A reset clears the RET synchroniser, so precharge comes back on while RET
+is still high. The data is kept, but the array then leaks with its bitlines precharged, which the leakage
+figure does not cover.
 
 ## 3 Results
 
