@@ -264,21 +264,20 @@ The ss and ff corners also take the kit's worst-case and best-case resistors and
 6.1 Sources
 -----------
 
-Every figure below names its source and the run that made it. The access times add two runs: CLK to Q of the
-macro, from the CI run of 02d864d (extracted array, schematic periphery, cosimulated controller), and the
-controller's read start at the same point, from tables/controller_delay.csv (section 6.6), or 0.5 ns where that
-is larger. "extracted" is the drawn array with its replica
+Every figure below names its source and the run that made it. "extracted" is the drawn array with its replica
 and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
 the controller; "schematic" is the hand-written SPICE netlists alone; "model" is the real-number SystemVerilog
 model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
-HOME, which runs ``make check``. Statistical figures are the mean less 4 sigma of 100 fixed-seed mismatch
-samples. No figure depends on a trim, because the macro has none (section 9).
+HOME, which runs ``make check``; the figures of this datasheet are from its run on commit c628079 unless a
+section names another run. Each access time is CLK to Q of the macro plus the controller's read start at the
+same point (section 6.6), or 0.5 ns where that is larger. Statistical figures are the mean less 4 sigma of 100
+fixed-seed mismatch samples. No figure depends on a trim, because the macro has none (section 9).
 
 6.2 Function and access time
 ----------------------------
 
 The pattern test writes a checkerboard, its inverse and address-in-data into every word at 40 MHz, and reads
-each back. Its results are given in the table below (extracted array, CI run of 02d864d).
+each back. Its results are given in the table below (extracted array, CI run of c628079).
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +332,7 @@ each back. Its results are given in the table below (extracted array, CI run of 
      - 1.6
      - 10 at most (project)
 
-At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.89 ns. Read access is
+At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.88 ns. Read access is
 the time from CLK at the pin to the last Q bit past half the supply, plus the controller's read start
 (section 6.6).
 
@@ -341,7 +340,7 @@ the time from CLK at the pin to the last Q bit past half the supply, plus the co
 -------------------
 
 The margins of the schematic cell are given in the table below as mean less 4 sigma of 100 samples, with the
-mean and sigma beside it (CI run of 02d864d). The read butterfly is taken with the bitlines clamped at VDD,
+mean and sigma beside it (CI run of c628079). The read butterfly is taken with the bitlines clamped at VDD,
 which is the worst case of read disturbance, and the hold butterfly with the bitlines at VDD and at VSS, the
 smaller being kept.
 
@@ -387,7 +386,7 @@ smaller being kept.
 6.4 Supply current and leakage
 ------------------------------
 
-Supply current and leakage are given in the table below (CI run of 02d864d).
+Supply current and leakage are given in the table below (CI run of c628079).
 
 .. list-table::
    :header-rows: 1
@@ -434,11 +433,11 @@ makes again at tt in the model_check bench. Its figures are given in the table b
    * - model access against the transistors, read timing sequence
      - 0.51 % (model 2.008 ns, transistors 2.018 ns)
      - 15 %
-     - model against extracted array, ``signoff sim signoff/rawhide.toml model_check --corner tt``
+     - model against extracted array, model_check bench at tt, CI run of c628079
    * - model access
      - 5.89 ns
      - 8 ns (stretch row)
-     - model, ss, 0.9 V, ``signoff sim signoff/rawhide.toml model_check --corner ss``
+     - model, ss, 0.9 V, model_check bench at ss, CI run of c628079
    * - read failure supply, nominal cell
      - 82 mV
      -
@@ -456,8 +455,9 @@ are not the macro's operating limits, which are set by the periphery and given i
 
 The controller is synthesised into the kit's standard cells by the stock OpenROAD flow (scripts/ctrl_flow.sh)
 at 40 MHz, and its timing is checked at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners with a 5 % derate. Its figures are given in the table below (``signoff sim signoff/rawhide.toml
-ctrl_flow``).
+corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of c628079; the
+cell count and the pin setup and hold from OpenSTA on the routed database of an earlier run of the same flow,
+design notes 7.1).
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +517,7 @@ the 8 ns limit.
 -------------------
 
 The project's own benches cover findings of the design review that no row of the specification reaches. Their
-results are given in the table below (CI run of 02d864d).
+results are given in the table below (CI run of c628079).
 
 .. list-table::
    :header-rows: 1
@@ -595,10 +595,10 @@ The drawn array is given in the table below.
      - layout
    * - DRC in the kit's deck
      - 0 errors
-     - layout, CI run of 02d864d
+     - layout, CI run of c628079
    * - LVS against cells/sram_array.sp
      - match
-     - layout, CI run of 02d864d
+     - layout, CI run of c628079
 
 The periphery is not drawn. Its area is not given.
 

@@ -425,6 +425,12 @@ note 1.19) shared the eight cores. The earlier run of commit 6cd9b2a stopped at 
 (section 2). The whole CI is 2.5 times over its target of 200 CPU-minutes: on 2 cores it would need about
 250 minutes, more than twice the 120-minute limit. It stays listed in signoff/pending (bench_cost).
 
+The CI run of commit c628079, which added the model check, the controller's bench, flow and delay runs and
+their faults, took 5,253 s of wall time (88 minutes) and 32,788 s of user CPU (546 minutes), by
+``/usr/bin/time``, with the machine otherwise idle. The new benches added about 50 CPU-minutes: ctrl_delay at
+nine points (about 2 CPU-minutes each), model_check at tt and ss, the model fault's rerun of model_check, and
+the flow. Its verdicts were SIGNOFF PASS for all three configurations.
+
 3 Drawn array
 =============
 
@@ -650,9 +656,9 @@ The bench runs with ``make ctrl-bench`` or, as the rows ``ctrl_bench`` and ``ctr
 ``signoff sim signoff/rawhide.toml ctrl_bench --corner tt``. Both call scripts/ctrl_bench.sh, which compiles
 with ``iverilog -g2012`` and runs ``vvp`` with ``+model_params=model/rawhide_tt.params``, and which exits
 non-zero when Icarus fails or when either figure is missing. The figures in the table below are from
-``make ctrl-bench`` on the model as first written, with a parameter file of typical values written for the run
-before the characterized tt set existed. The counts do not depend on the model's access time while it stays
-under 24.9 ns.
+``make ctrl-bench`` on the model of commit c628079 with model/rawhide_tt.params as characterized at tt. The first
+runs, on the model as first written with a parameter file of typical values written for them, gave the same
+counts, which do not depend on the model's access time while it stays under 24.9 ns.
 
 .. list-table::
    :header-rows: 1
@@ -743,6 +749,14 @@ One run took 69 s of wall time and 102 s of CPU.
 
 Note that the kit has no Liberty below 1.08 V, so the flow's timing says nothing about the macro's 0.9 V
 corners. There the controller is measured as transistors (7.2).
+
+The setup and hold that the controller asks of its input pins were read once from the routed database of
+``make ctrl-flow``, with OpenSTA, the same SPEF and derate and one Liberty corner at a time, by reporting the
+worst paths from the inputs (``report_checks -from [all_inputs -no_clocks]``) with the 5 ns input delay of the
+constraints. Setup at the pins is the period less the input delay less the slack, and hold is the hold
+requirement less the shortest input path. They are 1.10 ns of setup and 0.28 ns of hold at the slow corner, and
+0.50 ns and 0.18 ns at the fast corner, with the d_q flops the worst setup endpoints and ret_meta the worst hold
+endpoint. No such figure exists at 0.9 V.
 
 7.2 Clock to enable
 -------------------
@@ -1085,7 +1099,7 @@ phase, is marked as failing.
      - 10.15 ns
      - 7.34 ns
    * - 0.80 V
-     - 5.94 ns (transistors 5.89)
+     - 5.94 ns (transistors 5.88)
      - 10.12 ns
      - 4.21 ns
      - 6.80 ns

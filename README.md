@@ -66,20 +66,19 @@ figure does not cover.
 
 ## 3 Results
 
-The transistor figures below are from `.ci/run` of 2026-12-25 on a fresh clone of commit 02d864d with an empty
-HOME, which runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
-signoff/rawhide_schematic.toml. In the source column, "extracted" means the drawn 16 x 16 array with its replica
-and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
-the cosimulated controller; "schematic" means the hand-written SPICE netlists alone; "model" means the
-real-number model. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V, -40 C), ff (1.32 V,
-85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4 sigma of 100 fixed-seed
-mismatch samples.
+The figures below are from `.ci/run` of 2026-12-25 on a fresh clone of commit c628079 with an empty HOME, which
+runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
+signoff/rawhide_schematic.toml (5,253 s of wall time). Later commits changed documents only. In the source
+column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows, simulated from its
+extracted layout (capacitance only), beside the schematic periphery and the cosimulated controller;
+"schematic" means the hand-written SPICE netlists alone; "model" means the real-number model; "routed" means the
+controller after the stock OpenROAD flow. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V,
+-40 C), ff (1.32 V, 85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4
+sigma of 100 fixed-seed mismatch samples.
 
-Every access time adds the controller's read start to CLK to Q of that run: the time from the CLK rise of a
-read to its last leading enable edge, measured on the synthesized controller as kit-cell transistors (the
+Every access time is CLK to Q of the macro bench plus the controller's read start: the time from the CLK rise
+of a read to its last leading enable edge, measured on the synthesized controller as kit-cell transistors (the
 ctrl_delay bench) and kept in tables/controller_delay.csv, or 0.5 ns where that is larger (design notes 7.3).
-The CI run of 02d864d added 0.5 ns everywhere, so its access times are given here with the table's figure in
-its place, which the macro benches now add themselves.
 
 The main function, the pattern test, is given in the table below.
 
@@ -90,7 +89,7 @@ The main function, the pattern test, is given in the table below.
 | read access, CLK to Q plus the controller's read start | tt / ff | 2.03 / 1.62 ns | none | extracted |
 | read access | ss / sf / fs, 0.9 V | 5.92 / 4.31 / 3.90 ns | 8 ns | extracted |
 | read access | tt / ff, 0.9 V | 4.04 / 2.94 ns | 8 ns | extracted |
-| read access (stretch) | tt, 0.8 V | 5.89 ns | none | extracted |
+| read access (stretch) | tt, 0.8 V | 5.88 ns | none | extracted |
 | smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.27 ns | at least 0.1 ns (project) | extracted |
 | highest WL or WWL of a row not accessed | worst, ff | 2.29 % of VDD | at most 10 % (project) | extracted |
 | expected Q transitions that never came | every run | 0 | 0 (project) | extracted |
@@ -123,8 +122,8 @@ The other rows of the specification are given in the table below.
 | array DRC in the kit's deck / LVS against cells/sram_array.sp | | 0 errors / match | 0 / match | layout |
 | array area, with replica, precharge and tie rows | | 3,496 um2 | none | layout |
 
-The model, the controller and the planted faults that come with them were added after that CI run. Their
-figures, from the `signoff sim` runs named in the design notes, are given in the table below.
+The model, the controller and the planted faults that come with them are given in the table below, from the
+same CI run.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
@@ -134,12 +133,13 @@ figures, from the `signoff sim` runs named in the design notes, are given in the
 | controller, stock OpenROAD flow: route violations | | 0 | 0 | routed (design notes 7.1) |
 | controller setup / hold slack, slow and fast Liberty, 5 % derate | worst | 6.02 / 0.15 ns | at least 0 | routed (design notes 7.1) |
 | controller CLK to slowest enable, synthesized netlist as kit cells | tt / ss / ff / sf / fs | 0.62 / 1.82 / 0.44 / 1.29 / 1.24 ns | none | schematic (design notes 7.2) |
+| controller read start against tables/controller_delay.csv | every macro bench point | 0 ns short | 0 (project) | schematic (design notes 7.3) |
 | planted slips caught: sense enable from RWL_LOW / write enable not gated by ready / address register not cleared | | model_access / ctrl_bench / ctrl_reset | caught | fault runs (design notes 6 and 8.5) |
 
-The verdicts of the CI run of 02d864d were SIGNOFF OPEN for signoff/rawhide.toml, with only rows of parts not
-built then left open, and SIGNOFF PASS for signoff/rawhide_array.toml (DRC, LVS, extraction, the extracted
-leakage row and the planted layout slip, caught by LVS) and for signoff/rawhide_schematic.toml (the schematic
-leakage row and the planted pull-up bulk slip, caught by the leakage row). signoff/pending now lists only the
+All three configurations ended in SIGNOFF PASS: signoff/rawhide.toml (every row of the specification and of the
+project, the goals and three planted faults), signoff/rawhide_array.toml (DRC, LVS, extraction, the extracted
+leakage row and the planted layout slip, caught by LVS) and signoff/rawhide_schematic.toml (the schematic
+leakage row and the planted pull-up bulk slip, caught by the leakage row). signoff/pending lists only the
 project's own targets that are not met: the block budgets of the enable path and of the sense amplifier and
 latch at slow and cold, and the run time of the pattern bench and of the whole CI (design notes, sections 1.13,
 2.1 and 2.2). The datasheet (doc/datasheet.rst) gives every figure by corner.
