@@ -266,7 +266,7 @@ The ss and ff corners also take the kit's worst-case and best-case resistors and
 
 Every figure below names its source and the run that made it. "extracted" is the drawn array with its replica
 and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
-the controller; "schematic" is the hand-written SPICE netlists alone; "model" is the real-number SystemVerilog
+the controller; "schematic" is the SPICE netlists of cells/ alone; "model" is the real-number SystemVerilog
 model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
 HOME, which runs ``make check``; the figures of this datasheet are from its run on commit c628079 unless a
 section names another run. Each access time is CLK to Q of the macro plus the controller's read start at the

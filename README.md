@@ -71,7 +71,7 @@ runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.
 signoff/rawhide_schematic.toml (5,253 s of wall time). Later commits changed documents only. In the source
 column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows, simulated from its
 extracted layout (capacitance only), beside the schematic periphery and the cosimulated controller;
-"schematic" means the hand-written SPICE netlists alone; "model" means the real-number model; "routed" means the
+"schematic" means the SPICE netlists of cells/ alone; "model" means the real-number model; "routed" means the
 controller after the stock OpenROAD flow. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V,
 -40 C), ff (1.32 V, 85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4
 sigma of 100 fixed-seed mismatch samples.
