@@ -17,8 +17,10 @@ sense margin of one column
 * A 1 Tohm shunt on every node keeps the floating stack nodes of the cells
 * solvable at -40 C, where the run otherwise stalls. It adds at most 1 pA.
 * A relative tolerance of 1e-3 moved SAE by 0.2 ns and the split by 50 mV at
-* ss, 1e-4 is within 5 mV of 1e-5.
-.options method=gear reltol=1e-4 rshunt=1e12 klu noopiter
+* ss, 1e-4 is within 5 mV of 1e-5. Trapezoidal integration takes a third fewer
+* iterations than gear at 1e-4, and its split lay closer to that of gear at
+* 1e-5 on 10 of the 11 samples compared (design notes 2.3).
+.options method=trap reltol=1e-4 rshunt=1e12 klu noopiter
 
 * ----------------------------------------------------------------------------
 * Supply and controller outputs
@@ -36,7 +38,9 @@ VWLET   WLE_TIMER_SOURCE  0 PWL(0n 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0 27n 0 2
 VSNE    SNE_SOURCE        0 PWL(0n 0 27n 0 27.1n {vdd} 39.5n {vdd} 39.6n 0
 +                               43n 0 43.1n {vdd} 45.5n {vdd} 45.6n 0 48n 0 48.1n {vdd} 50.5n {vdd} 50.6n 0
 +                               53n 0 53.1n {vdd} 55.5n {vdd} 55.6n 0 58n 0 58.1n {vdd} 60.5n {vdd} 60.6n 0
-+                               63n 0 63.1n {vdd} 65.5n {vdd} 65.6n 0 68n 0 68.1n {vdd} 70.5n {vdd} 70.6n 0)
++                               63n 0 63.1n {vdd} 65.5n {vdd} 65.6n 0 68n 0 68.1n {vdd} 70.5n {vdd} 70.6n 0
++                               73n 0 73.1n {vdd} 75.5n {vdd} 75.6n 0 78n 0 78.1n {vdd} 80.5n {vdd} 80.6n 0
++                               83n 0 83.1n {vdd} 85.5n {vdd} 85.6n 0 88n 0 88.1n {vdd} 90.5n {vdd} 90.6n 0)
 VWRITE  WRITE_SOURCE      0 PWL(0n 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0)
 VD      D_SOURCE          0 {vdd}
 
@@ -178,8 +182,10 @@ set failed = 0
 * Write and read
 * ----------------------------------------------------------------------------
 * The run stops after the read, once WL0 is low, to connect the offset source.
+* The internal step is capped at 5 ns rather than at the print step, so the
+* quiet parts of the cycles take fewer points.
 stop when time > 41n
-tran 0.5n 71.5n
+tran 0.5n 91.5n 0 5n
 let supply = vecmax(v(vdd))
 let half = supply/2
 set half_value = $&half
@@ -223,43 +229,103 @@ set read_errors = $&wrong
 * pulse a step, with the bitlines 50 mV below VDD as halfway through a read.
 * Each step is judged by the sign of OUTP - OUTN just before SNE falls, because
 * the losing output dips to about half VDD before it recovers. The next
-* difference is set after SAE has fallen. Ending at either end of the bracket
-* means the offset may lie outside it, so no figure is given.
-set low = -0.064
-set high = 0.064
-set low_moved = 0
-set high_moved = 0
+* difference is set right after that sample, while SNE falls, so that its
+* settling shares the time points of the reset.
+*
+* The search bisects the 128 mV bracket down to 4 mV, except that the 32 mV
+* step after the first is taken for granted and tested only if the bracket
+* still ends on it. That costs one pulse only where the offset lies beyond
+* 28 mV. The offset is given as the middle of the last bracket, but the margin
+* is taken at the end farther from zero, so the 4 mV step can only lower it.
+* Ending at either end of the 128 mV bracket means the offset may lie outside
+* it, so no figure is given.
+let low = -0.064
+let high = 0.064
+let presumed = 0
+let verifying = 0
+let pulses = 0
+let searching = 1
 alter @roffbl[resistance] = 1e3
 alter @roffbr[resistance] = 1e3
 let sample_at = 45.4e-9
-let stop_at = 46e-9
-repeat 6
-  let middle = ($low + $high)/2
-  let level_bl = $common_value + middle/2
-  let level_br = $common_value - middle/2
-  alter @voffbl[dc] = $&level_bl
-  alter @voffbr[dc] = $&level_br
-  delete all
-  stop when time > $&stop_at
-  resume
-  let outn_end = -1
-  let outp_end = -1
-  meas tran outn_end find v(outn) at=$&sample_at
-  meas tran outp_end find v(outp) at=$&sample_at
-  if outn_end < -0.5 or outp_end < -0.5
-    set failed = 1
-  end
-  if outn_end < outp_end
-    set high = $&middle
-    set high_moved = 1
+let stop_at = 45.45e-9
+while searching > 0
+  if pulses = 0
+    let middle = 0
   else
-    set low = $&middle
-    set low_moved = 1
+    if high - low > 0.005
+      let middle = (low + high)/2
+    else
+      if presumed = 0
+        let searching = 0
+      else
+        let middle = presumed
+        let verifying = 1
+      end
+    end
   end
-  let sample_at = sample_at + 5e-9
-  let stop_at = stop_at + 5e-9
+  if searching > 0
+    let level_bl = $common_value + middle/2
+    let level_br = $common_value - middle/2
+    alter @voffbl[dc] = $&level_bl
+    alter @voffbr[dc] = $&level_br
+    delete all
+    stop when time > $&stop_at
+    resume
+    let outn_end = -1
+    let outp_end = -1
+    meas tran outn_end find v(outn) at=$&sample_at
+    meas tran outp_end find v(outp) at=$&sample_at
+    if outn_end < -0.5 or outp_end < -0.5
+      set failed = 1
+    end
+    let bl_wins = outn_end lt outp_end
+
+*   presumed bound disproved: the rest of its side becomes the bracket
+    if verifying > 0
+      if bl_wins = 1 and presumed < 0
+        let high = presumed
+        let low = -0.064
+      end
+      if bl_wins = 0 and presumed > 0
+        let low = presumed
+        let high = 0.064
+      end
+      let presumed = 0
+      let verifying = 0
+    else
+      if bl_wins = 1
+        let high = middle
+        if presumed > 0
+          let presumed = 0
+        end
+      else
+        let low = middle
+        if presumed < 0
+          let presumed = 0
+        end
+      end
+    end
+
+*   32 mV bound presumed after the first step
+    if pulses = 0
+      if bl_wins = 1
+        let low = -0.032
+      else
+        let high = 0.032
+      end
+      let presumed = bl_wins*low + (1 - bl_wins)*high
+    end
+
+    let pulses = pulses + 1
+    let sample_at = sample_at + 5e-9
+    let stop_at = stop_at + 5e-9
+    if pulses > 9
+      let searching = 0
+    end
+  end
 end
-if $low_moved = 0 or $high_moved = 0
+if low < -0.0635 or high > 0.0635 or high - low > 0.005
   echo error: the offset lies at or outside the 128 mV bracket
   set failed = 1
 end
@@ -271,8 +337,12 @@ if $failed = 1
   echo error: sense margin not measured
 else
   let split_mv = $split_value*1e3
-  let offset_mv = ($low + $high)/2*1e3
-  let margin_mv = split_mv - abs(offset_mv)
+  let offset_mv = (low + high)/2*1e3
+  let far_end = abs(low)
+  if abs(high) > far_end
+    let far_end = abs(high)
+  end
+  let margin_mv = split_mv - far_end*1e3
   echo split_mv = $&split_mv
   echo offset_mv = $&offset_mv
   echo margin_mv = $&margin_mv

@@ -9,11 +9,14 @@
 
 .options method=gear klu
 
-* The print step also caps the internal step, so it is kept at 0.5 ns as in
-* the pattern bench.
+* The internal step is capped at 5 ns rather than at the 0.5 ns print step,
+* which held the 3 us sleep to two points a nanosecond. The clock must stay a
+* PWL source: its edge corners are breakpoints, so the first step after an
+* edge is 10 ps and the controller's bridge sees the edge in time. A PULSE
+* clock let that step grow to 0.41 ns in the pattern bench.
 
 * 48 clock cycles and a 3 us sleep, to the rising edge after the last
-.tran 0.5n 4205n
+.tran 0.5n 4205n 0 5n
 
 .control
 set num_threads=1

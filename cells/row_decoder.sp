@@ -42,16 +42,17 @@ XN OUT IN VSS VSS sg13_lv_nmos w=0.80u l=0.13u  ; WWL fall, 32 AX gates (3x NF a
 XP OUT IN VDD VDD sg13_lv_pmos w=2.00u l=0.13u  ; WWL to 90 % within 1 ns at ss with margin
 .ends decoder_wwl_driver
 
+* B sits next to the output because the copied address edge arrives last
 .subckt decoder_enable_nand2 A B OUT VDD VSS
-XNA OUT A MID VSS sg13_lv_nmos w=0.80u l=0.13u  ; stack of 2 drives the enable driver gate
-XNB MID B VSS VSS sg13_lv_nmos w=0.80u l=0.13u  ; as XNA
+XNB OUT B MID VSS sg13_lv_nmos w=1.20u l=0.13u  ; stack of 2 drives the 7.5 um enable driver gate
+XNA MID A VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; as XNB
 XPA OUT A VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; quick enable release, A is the undelayed enable
 XPB OUT B VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; as XPA
 .ends decoder_enable_nand2
 
 .subckt decoder_enable_driver IN OUT VDD VSS
-XN OUT IN VSS VSS sg13_lv_nmos w=1.50u l=0.13u  ; 16 NAND3 inputs and 3.2 fF wire, about 40 fF
-XP OUT IN VDD VDD sg13_lv_pmos w=3.00u l=0.13u  ; 2x NMOS for equal edges
+XN OUT IN VSS VSS sg13_lv_nmos w=2.50u l=0.13u  ; 16 NAND3 inputs and 3.2 fF wire, about 40 fF, fanout 5
+XP OUT IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; 2x NMOS for equal edges
 .ends decoder_enable_driver
 
 * ----------------------------------------------------------------------------

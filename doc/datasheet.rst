@@ -178,11 +178,11 @@ unless stated.
      - 40 MHz, 50 % duty cycle
      - specification
    * - access time, CLK to valid Q
-     - 5.92 ns at most
+     - 5.85 ns at most
      - ss, 0.9 V, -40 C
      - extracted array, schematic periphery, controller as kit-cell transistors (section 6.1)
    * - access time, CLK to valid Q
-     - 1.62 ns at least
+     - 1.61 ns at least
      - ff, 1.32 V, 85 C
      - as above
    * - input setup / hold at the controller's pins
@@ -268,7 +268,7 @@ Every figure below names its source and the run that made it. "extracted" is the
 and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
 the controller; "schematic" is the SPICE netlists of cells/ alone; "model" is the real-number SystemVerilog
 model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
-HOME, which runs ``make check``; the figures of this datasheet are from its run on commit c628079 unless a
+HOME, which runs ``make check``; the figures of this datasheet are from its run on commit 7eb4c83 unless a
 section names another run. Each access time is CLK to Q of the macro plus the controller's read start at the
 same point (section 6.6), or 0.5 ns where that is larger. Statistical figures are the mean less 4 sigma of 100
 fixed-seed mismatch samples. No figure depends on a trim, because the macro has none (section 9).
@@ -277,7 +277,7 @@ fixed-seed mismatch samples. No figure depends on a trim, because the macro has 
 ----------------------------
 
 The pattern test writes a checkerboard, its inverse and address-in-data into every word at 40 MHz, and reads
-each back. Its results are given in the table below (extracted array, CI run of c628079).
+each back. Its results are given in the table below (extracted array, CI run of 7eb4c83).
 
 .. list-table::
    :header-rows: 1
@@ -304,35 +304,35 @@ each back. Its results are given in the table below (extracted array, CI run of 
      - (0.9 V)
      - 0
    * - read access, own supply (ns)
-     - 2.03
-     - 5.92
-     - 1.62
-     - 4.31
-     - 3.90
+     - 2.01
+     - 5.85
+     - 1.61
+     - 4.27
+     - 3.87
      - 8 at 0.9 V
    * - read access, 0.9 V (ns)
-     - 4.04
-     - 5.92
-     - 2.94
-     - 4.31
-     - 3.90
+     - 3.99
+     - 5.85
+     - 2.91
+     - 4.27
+     - 3.87
      - 8
    * - smallest gap, far-end WWL low to precharge on (ns)
      - 0.39
      - 1.32
      - 0.27
-     - 0.98
+     - 0.99
      - 0.81
      - 0.1 at least (project)
    * - highest WL or WWL of a row not accessed (% of VDD)
      - 1.8
-     - 1.4
+     - 1.5
      - 2.3
-     - 1.8
+     - 1.9
      - 1.6
      - 10 at most (project)
 
-At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.88 ns. Read access is
+At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.81 ns. Read access is
 the time from CLK at the pin to the last Q bit past half the supply, plus the controller's read start
 (section 6.6).
 
@@ -340,7 +340,7 @@ the time from CLK at the pin to the last Q bit past half the supply, plus the co
 -------------------
 
 The margins of the schematic cell are given in the table below as mean less 4 sigma of 100 samples, with the
-mean and sigma beside it (CI run of c628079). The read butterfly is taken with the bitlines clamped at VDD,
+mean and sigma beside it (CI run of 7eb4c83). The read butterfly is taken with the bitlines clamped at VDD,
 which is the worst case of read disturbance, and the hold butterfly with the bitlines at VDD and at VSS, the
 smaller being kept.
 
@@ -386,7 +386,7 @@ smaller being kept.
 6.4 Supply current and leakage
 ------------------------------
 
-Supply current and leakage are given in the table below (CI run of c628079).
+Supply current and leakage are given in the table below (CI run of 7eb4c83).
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +398,7 @@ Supply current and leakage are given in the table below (CI run of c628079).
      - source
    * - mean supply current, alternating checkerboard read and write, controller excluded
      - tt, 1.2 V, 27 C, 40 MHz
-     - 61.1 uA
+     - 62.5 uA
      - 150 uA
      - extracted
    * - leakage of array and precharge row, word lines low, precharge off
@@ -431,13 +431,13 @@ makes again at tt in the model_check bench. Its figures are given in the table b
      - limit
      - source
    * - model access against the transistors, read timing sequence
-     - 0.51 % (model 2.008 ns, transistors 2.018 ns)
+     - 0.70 % (model 1.987 ns, transistors 2.001 ns)
      - 15 %
-     - model against extracted array, model_check bench at tt, CI run of c628079
+     - model against extracted array, model_check bench at tt, CI run of 7eb4c83
    * - model access
-     - 5.89 ns
+     - 5.82 ns
      - 8 ns (stretch row)
-     - model, ss, 0.9 V, model_check bench at ss, CI run of c628079
+     - model, ss, 0.9 V, model_check bench at ss, CI run of 7eb4c83
    * - read failure supply, nominal cell
      - 82 mV
      -
@@ -455,7 +455,7 @@ are not the macro's operating limits, which are set by the periphery and given i
 
 The controller is synthesised into the kit's standard cells by the stock OpenROAD flow (scripts/ctrl_flow.sh)
 at 40 MHz, and its timing is checked at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of c628079; the
+corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of 7eb4c83; the
 cell count and the pin setup and hold from OpenSTA on the routed database of an earlier run of the same flow,
 design notes 7.1).
 
@@ -510,14 +510,14 @@ time in this datasheet, or the 0.5 ns reserve where that is larger.
      - 1.07 ns
 
 The routed netlist, with its clock tree and port buffers, took 0.57 ns more at ss in one run (design notes
-section 7.2), which the figures above leave out. With it, the slowest access (ss) would still be 1.5 ns inside
+section 7.2), which the figures above leave out. With it, the slowest access (ss) would still be 1.6 ns inside
 the 8 ns limit.
 
 6.7 Project figures
 -------------------
 
 The project's own benches cover findings of the design review that no row of the specification reaches. Their
-results are given in the table below (CI run of c628079).
+results are given in the table below (CI run of 7eb4c83).
 
 .. list-table::
    :header-rows: 1
@@ -534,22 +534,22 @@ results are given in the table below (CI run of c628079).
      - extracted
    * - read access of the first read after retention
      - ss / ff
-     - 5.91 / 1.60 ns
+     - 5.83 / 1.58 ns
      - 8 ns
      - extracted
    * - read access, one write and two reads
      - ss, 0.9 V, -40 C / 85 C
-     - 5.89 / 5.19 ns
+     - 5.83 / 5.15 ns
      - 8 ns
      - extracted
    * - bitline split at SAE less the sense amplifier offset, mean less 4 sigma
      - ss / sf / fs
-     - 264 / 259 / 442 mV
+     - 267 / 264 / 451 mV
      - 50 mV
      - schematic column, extracted wire loads
    * - sense amplifier input offset, sigma
      - ss / sf / fs
-     - 13.0 / 13.2 / 13.0 mV
+     - 12.8 / 13.1 / 13.2 mV
      -
      - schematic
 
@@ -566,7 +566,7 @@ action of the cell.
 The read access time against supply at each corner, from the model with the parameters characterized at that
 corner, is shown below (``make datasheet-plots``, generated by scripts/plot_datasheet.py from the sweep of
 scripts/model_records.py). Each corner keeps its process and temperature while the supply is swept. The model
-agrees with the transistors within 1 % where both exist, except ff at 0.9 V (4.8 % high, design notes 8.4), and
+agrees with the transistors within 2 % where both exist, except ff at 0.9 V (4.5 % high, design notes 8.4), and
 extrapolates below 0.9 V. At ss the access stays within 8 ns down to 0.84 V.
 
 .. image:: datasheet_access.png
@@ -595,10 +595,10 @@ The drawn array is given in the table below.
      - layout
    * - DRC in the kit's deck
      - 0 errors
-     - layout, CI run of c628079
+     - layout, CI run of 7eb4c83
    * - LVS against cells/sram_array.sp
      - match
-     - layout, CI run of c628079
+     - layout, CI run of 7eb4c83
 
 The periphery is not drawn. Its area is not given.
 

@@ -9,7 +9,7 @@ Each failure met while the first cut was designed is listed below with its cause
 the schematic, run with ``signoff sim`` at the corner given.
 
 1.1 Precharge gap searched from CLK fall
----------------------------------------
+----------------------------------------
 
 The pattern measurement first looked for the far-end WWL fall and the precharge-on edge only after the CLK
 fall. A precharge that turned on before the CLK fall was then never seen, and the write was reported as having
@@ -109,15 +109,118 @@ left precharge. The analog nodes are now named PCH_R and so on, and the controll
 1.13 Block budgets still over
 -----------------------------
 
-Two block figures are over their share of the access budget at ss, 0.9 V, -40 C, while the whole read is well
-inside it (section 2 of the README). The enable delay is 1.04 ns against 1.0 ns (row_decoder_tb), and SAE to Q
-is 1.46 ns against 0.9 ns for the sense amplifier and latch together (sr_latch_tb). The sense timer fires with
-about four times the split that a 4-sigma weak cell needs at ss (685 mV nominal against about 175 mV), which
-is kept until the sense-margin bench exists and can trade it for speed.
+Two block figures were over their share of the access budget at ss, 0.9 V, -40 C, while the whole read is well
+inside it (section 2 of the README). The enable delay was 1.04 ns against 1.0 ns (row_decoder_tb), and SAE to Q
+is 1.46 ns against 0.9 ns for the sense amplifier and latch together (sr_latch_tb). Each was given at most three
+attempts. The enable delay now meets its budget, and SAE to Q does not. The sense timer fires with
+about four times the split that a 4-sigma weak cell needs at ss (685 mV nominal against about 175 mV). The
+sense-margin bench gives the split less the offset at 259 to 442 mV (mean less 4 sigma, ss, sf and fs) against
+50 mV, so part of the split could be traded for speed. It has not been, because a smaller split slows the
+StrongARM, whose SAE to Q is already over its budget, and the whole read is inside its own.
+
+Every figure below is from the schematic at ss, 0.9 V, -40 C, run with ``signoff sim benches/blocks/blocks.toml
+BENCH --corner ss -j 1`` (what ``make block`` runs) or with ``signoff sim signoff/rawhide.toml sense_margin
+--corner ss --samples 20 -j 1``. The CPU time of a run was 1.4 to 2.2 s for sr_latch_tb, sense_amp_tb and
+sense_amp_offset, 207 to 215 s for row_decoder_tb, 908 to 1,046 s for sense_timer_tb and 426 to 492 s for the
+20 samples of sense_margin. supply_current ran at tt with ``signoff sim signoff/rawhide.toml supply_current
+--corner tt -j 1`` (schematic array, 356 and 362 s). Twenty samples give the offset sigma to about 16 %, so only large moves of it
+count.
+
+**Enable delay.** The rising enable crosses the copy of the address path in 0.59 ns and the NAND2 and driver
+behind it in 0.45 ns (a scratch copy of row_decoder_tb that also saves the inner nodes and predecode lines). The copied
+address edge entered the NAND2 at the bottom of its stack, so it had to discharge the middle node as well, and
+the driver worked at a fanout of 8. One attempt was made and kept, as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - enable_delay_ns
+     - other figures
+   * - committed cells
+     - NAND2 NMOS 0.80 um with the copied edge (B) next to VSS, driver 1.5/3.0 um
+     - 1.043
+     - wl_rise_ns 0.532, unselected_peak_mv 0.49. sense_timer_tb: wle_to_sae_ns 2.477, split_at_sae_mv 489,
+       pch_gap_ns 1.329, wde_gap_ns 1.512, wle_fall_to_rwl_low_ns 1.939. sense_margin: split 496 mV mean.
+       supply_current at tt: 61.05 uA, access_ns 2.009, unselected_peak_mv 21.2
+   * - 1, kept
+     - B moved next to the output, NAND2 NMOS 1.20 um, driver 2.5/5.0 um (fanout 5)
+     - 0.990
+     - wl_rise_ns 0.507, unselected_peak_mv 0.64. sense_timer_tb: wle_to_sae_ns 2.405, split_at_sae_mv 491,
+       pch_gap_ns 1.325, wde_gap_ns 1.509, wle_fall_to_rwl_low_ns 2.014. sense_margin: split 500 mV mean,
+       offset as before. supply_current at tt: 62.55 uA, access_ns 1.990, unselected_peak_mv 22.1
+
+The copy itself is unchanged, so the enable still follows the address path. In the committed cells the last
+real predecode line crossed VDD/2 at most 0.63 ns after WLE, and the delayed enable came 0.41 ns after it at
+least. With attempt 1 it comes 0.36 ns after it at least, and no unselected row rose above 0.64 mV. RWL_LOW
+now comes 75 ps later after WLE falls, since the NAND2's PMOS, which release the enable, drive the larger
+driver. The replica moves with the real word lines, so the precharge gap is unchanged. The supply current
+rose by 1.5 uA at tt, to 62.55 uA against the 150 uA limit.
+
+**SAE to Q.** The three attempts are given in the table below. Each one builds on the one before. The kept-bit
+figures are those of sr_latch_tb (the dip of a kept 1 on Q, the rise of a kept 0, the loser's dip with a 20 mV
+split, and the peak of the input inverter that must stay low). Resolve is the StrongARM's time from SAE to its
+output at VDD/2 with 100 mV of input (sense_amp_tb), and the offset is that of the nominal devices
+(sense_amp_offset) and then the mean and sigma of 20 sense_margin samples. The sense_margin runs of attempts 2
+and 3 already had the decoder of the enable-delay attempt, which moves the split but not the offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - SAE to Q, rise / fall
+     - kept bit: Q dip, Q rise, loser, inverter
+     - resolve, offset
+   * - committed cells
+     - low-trip inverters, NOR2 latch, output inverter
+     - 1.290 / 1.456 ns
+     - 0.32 mV, 0.34 mV, 0.423 V, 6.5 mV
+     - 0.415 ns, -8.5 mV, 1.6 / 13.8 mV
+   * - 1
+     - NOR2 pair replaced by NMOS set and reset pull-downs (0.60/0.20) into a weak cross-coupled pair (PMOS
+       0.15/0.30, NMOS 0.30/0.13), and Q from a NOR2 of STATEB and RESET, so a read of 0 goes from RESET to Q
+       in one stage
+     - 1.113 / 1.275 ns
+     - 1.15 mV, 2.42 mV, 0.423 V, 13.2 mV
+     - not run, StrongARM unchanged
+   * - 2
+     - as 1, StrongARM PMOS pair 1.20/0.30 instead of 0.60/0.30, Q pull-down on RESET 0.45/0.20
+     - 1.109 / 1.202 ns
+     - 1.00 mV, 3.80 mV, 0.443 V, 11.3 mV
+     - 0.425 ns, -4.2 mV, 2.1 / 12.3 mV
+   * - 3
+     - as 2, both input inverters twice as wide at the same ratio (PMOS 0.60/0.13, NMOS 1.20/0.13)
+     - 1.003 / 1.004 ns
+     - 1.03 mV, 4.98 mV, 0.465 V, 12.2 mV
+     - 0.432 ns, -3.2 mV, 2.9 / 10.5 mV
+
+None of the attempts met the 0.9 ns, and each raised the kept-bit figures on Q and at the inverter, so the cells
+stay as committed. The best figure is 1.00 ns (attempt 3), with the offset and the kept loser's dip somewhat
+better than now.
+
+The time is lost between the StrongARM's output at VDD/2 and the latch's set edge. At ss and -40 C both outputs
+fall together to about 0.6 V before they part, and the loser of a 100 mV input still falls to 0.5 V. Only the
+NMOS pair regenerates there (threshold 0.42 V for L 0.30 in the kit tables at ss and -40 C), and its gate drive
+is the loser's voltage, while the PMOS pair does little until the winner is below about 0.4 V. The regeneration time constant at this corner is about 0.36 ns (1.17).
+With 100 mV of input the winner crosses VDD/2 0.41 to 0.43 ns after SAE, inside the 0.5 ns given to the sense
+amplifier, but it reaches 0.3 V only after 0.57 ns and 0.2 V after 0.69 to 0.72 ns. The loser of a kept bit
+dips to 0.42 to 0.47 V, so the input inverter must not act near VDD/2. Its PMOS gives 1.1 uA for each 0.30 um at
+an input of 0.3 V and 3.9 uA at 0.2 V (kit tables, ss, -40 C), and the set edge crossed VDD/2 when the winner
+was near 0.07 V in the committed cells and near 0.15 V in attempt 3 (0.95 and 0.77 ns after SAE). The latch and
+output stage then take another 0.24 ns at least. These edges are from sr_latch_tb run with a 10 ps print step,
+which gave 1.464 ns for the committed cells and 1.021 ns for attempt 3. The bench's own 0.1 ns step gives
+figures 0.5 to 1.7 % lower. A budget of 0.9 ns would need the set edge within about 0.6 ns,
+when the winner has only just passed the kept loser's dip. Wider input inverters help, but they load the
+outputs that already carry the 0.9 um2 gates of the NMOS pair, and they raise the kept-bit figures. The
+budget can be met only by a sense amplifier whose loser dips less or that regenerates at a higher common mode,
+or by giving the sense amplifier and latch more of the read budget, which the whole read (5.9 ns against 8 ns)
+allows.
 
 The precharge devices are larger than they need to be: a written bitline is back within 10 mV of VDD in
 0.66 ns at ss against the 5 ns target (a scratch bench of the cell work). They were left as they are, so the
-timing that the other blocks were sized on does not move, and are to be reduced with the corner work.
+timing that the other blocks were sized on does not move, and were not reduced in the corner work either.
 
 1.14 First DRC of the drawn array
 ---------------------------------
@@ -129,7 +232,7 @@ poly pad was added. The two Via1 of each supply strap were 0.21 um apart against
 0.5 um apart.
 
 1.15 Write driver bench stopped at ff and 1.32 V
------------------------------------------------
+------------------------------------------------
 
 At the crossing of fast transistors, 1.32 V and 85 C with the passives at their slow extreme, write_driver_tb
 stopped 3 ns into the run with "timestep too small" at the inner node of the kit buffer that drives D, while
@@ -144,7 +247,7 @@ Once the replica row became a row of the array (review R15), sense_timer_tb stil
 xtimer.rwwl and every crossing run failed its measures. The bench now probes the array port RWWL.
 
 1.17 Sense-margin bench, first cuts
-----------------------------------
+-----------------------------------
 
 The bench reads one column with the timer under mismatch, then measures the same sense amplifier's offset
 (``signoff sim signoff/rawhide.toml sense_margin --corner ss``). Its first cut searched the offset with
@@ -166,7 +269,7 @@ Both bitlines rise about 45 mV above VDD at ss when PCH_N releases, from the pre
 This is common mode and does not change the split.
 
 1.18 Pull-up bulk slip hidden by the extracted array
----------------------------------------------------
+----------------------------------------------------
 
 The planted slip ties the pull-up bulk of st2_half to VSS in the schematic. Once the macro configuration
 simulated the array from its extracted layout, the slip no longer reached the leakage bench there: the layout
@@ -178,7 +281,7 @@ in signoff/rawhide_schematic.toml, which holds the schematic array to the same 5
 slip takes it from 234.5 nA to 99,303 nA there.
 
 1.19 Sequences bench stopped at ss on the extracted array
---------------------------------------------------------
+---------------------------------------------------------
 
 In the CI run of commit 6cd9b2a the sequences bench at ss stopped 11 ns in with "timestep too small" at
 xctrl.qd5_b, a controller output that does not move then; the other 12 whole-macro runs passed. A 30 ns cut of
@@ -198,7 +301,7 @@ with no bit error and 4.79 ns for the first read after retention, in 25.0 CPU-mi
 signoff/rawhide.toml sequences --corner ss``, on cores shared with a CI run).
 
 1.20 Netlist reader took every second cell
------------------------------------------
+------------------------------------------
 
 The first ``signoff sim signoff/rawhide.toml ctrl_delay --corner tt`` stopped with "port ret reaches no cell".
 The pattern that read the cell instances of the Yosys netlist started each match at the semicolon that
@@ -215,7 +318,7 @@ with KLU for 1,946 accepted points. Every enable delay moved by less than 1 ps (
 PCH).
 
 1.22 Butterflies swept in supply lost their last point
------------------------------------------------------
+------------------------------------------------------
 
 The first characterization swept the read and hold butterflies from 0.05 V to 0.8 V in 10 mV steps, each DC sweep
 stepping the input by VDD/900. At every other supply the rounded step left the last point short of VDD, the stable point on the rail fell outside the sweep, and the margin
@@ -238,6 +341,25 @@ needs dynamic gmin stepping and took 28 s of the 63 s of a run at tt and 1.2 V. 
 of the cells by ``.ic`` made it slower (76 s). The run now starts from its ``.ic`` state with ``uic`` and the
 supplies on at time 0, which took 30 s and gave the same stage delays to 1 ps (CLK to Q 1.4567 ns against
 1.4575 ns).
+
+1.25 Faster SR latch louder on a kept bit
+-----------------------------------------
+
+A ratioed SR latch (NMOS set and reset pull-downs into a weak cross-coupled pair, Q from a NOR2 of STATEB and
+RESET), a wider StrongARM PMOS pair and wider low-trip inverters brought SAE to Q from 1.46 to 1.00 ns at ss, but
+not to the 0.9 ns budget (1.13). Every step raised the kept-bit figures of sr_latch_tb, to 5.0 mV on a kept 0
+and 12 mV at the inverter against 0.34 and 6.5 mV. The cause is that the latch can only fire once the winning
+output is well below the loser's dip, which at ss and -40 C the StrongARM reaches late. The cells were left
+as they are, and the block budget stays in signoff/pending.
+
+1.26 Presumed offset bound tested twice
+---------------------------------------
+
+The shortened offset search of the sense-margin bench (section 2.3) takes the 32 mV bound after its first step
+for granted and tests it only if the last bracket still ends on it. Its first cut tested it whenever a bound
+had been presumed, also when a later step had already moved that end of the bracket, so every sample took six
+pulses as before (``signoff sim signoff/rawhide.toml sense_margin --corner ss``, sample 1). The presumption is now
+dropped as soon as the bracket leaves it, and samples 1 to 5 took five pulses with the same figures.
 
 2 Run time
 ==========
@@ -347,9 +469,48 @@ What the runs showed:
 
 Attempt 2 saves 18 % of the iterations at the same accuracy, far from the factor 2.3 needed, and trapezoidal
 integration has no five-corner coverage, so the committed settings stay. The target of 20 CPU-minutes a pattern
-run is not met after four recorded attempts, and it stays listed in signoff/pending with the best figure. Not
-tried: the floating stack nodes of idle cells at -40 C, and the two mismatch samples that stopped before the
-first clock edge.
+run is not met after four recorded attempts, and it stays listed in signoff/pending with the best figure.
+
+Two more attempts were run on the extracted array, on the first 24 cycles of the pattern bench at ss (3 idle
+cycles, the 16 checkerboard writes and the first 5 reads), each a copy of the deck that ``signoff sim
+signoff/rawhide.toml pattern --corner ss`` writes with the stop time cut to 605 ns, three runs side by side on
+one thread each. Neither changes the cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - CPU s
+     - accepted / rejected
+     - iterations
+   * - committed, gear, KLU, reltol 1e-3
+     - 592
+     - 4,575 / 1,053
+     - 20,491
+   * - 5: looser convergence, ``vntol=1e-5 abstol=1e-10``
+     - 590
+     - 4,573 / 1,054
+     - 20,112
+   * - 6: 1 Tohm shunt on every node (``rshunt=1e12``), for the floating stack nodes of idle cells
+     - 610
+     - 4,574 / 1,053
+     - 20,591
+   * - 7: internal step capped at 5 ns instead of the 0.5 ns print step (``.tran 0.5n 605n 0 5n``)
+     - 521, run beside seven others
+     - 3,956 / 1,065
+     - 19,186
+   * - 8: as 7, with a 1 mV PWL mark through 1 Gohm 10 ps after the start of each CLK edge, as breakpoints
+     - 636, run beside eight others
+     - 4,471 / 1,013
+     - 20,034
+
+The step count of attempts 5 and 6 is that of the committed settings, so the steps are set by the
+truncation-error test through the active part of each cycle, and neither the convergence test nor the idle
+cells' stack nodes add to it. The device evaluation (474 of 600 s) stays the cost. Attempt 7 removes steps
+from the quiet part of each cycle only, and it made one read of five 0.36 ns late, because the controller saw
+the CLK edge late (section 2.3). Attempt 8 keeps the edge exact, and saves only 2 %. The clk_to_q of the other
+reads, against the committed settings, moved by less than 9 ps in attempts 5, 6 and 7, except 51 ps on the
+last read in attempt 6, and by 8 to 13 ps either way in attempt 8.
 
 2.2 Run time with the drawn array
 ---------------------------------
@@ -430,6 +591,182 @@ their faults, took 5,253 s of wall time (88 minutes) and 32,788 s of user CPU (5
 ``/usr/bin/time``, with the machine otherwise idle. The new benches added about 50 CPU-minutes: ctrl_delay at
 nine points (about 2 CPU-minutes each), model_check at tt and ss, the model fault's rerun of model_check, and
 the flow. Its verdicts were SIGNOFF PASS for all three configurations.
+
+The CI run of commit 4f2983d, which changed documents only, took 5,479 s of wall time (91 minutes) and 567
+minutes of user CPU, with the same verdicts and figures. The whole CI is 2.8 times over its target of 200
+CPU-minutes. The eight pattern runs alone took 339 CPU-minutes in the run of 02d864d (table above).
+
+The CI run of commit 7eb4c83, with the decoder change of 1.13, the sense-margin bench of section 2.3 and the
+sequences bench still at the 0.5 ns cap, took 5,102 s of wall time (85 minutes) and 30,935 s of user CPU (516
+minutes), by ``/usr/bin/time``, with SIGNOFF PASS for all three configurations. Its eight pattern runs took 40.3
+to 45.1 CPU-minutes each (ngspice's total analysis time: tt 44.3, ss 45.1, ff 42.9, sf 44.9, fs 41.7, tt at
+0.9 V 43.7, ff at 0.9 V 40.3, tt at 0.8 V 42.3), 345 CPU-minutes together, and their access figures are those
+of the README. The whole CI is 2.6 times over its target of 200 CPU-minutes, and the pattern bench alone is
+1.7 times over it.
+
+The CI run of commit f840472, which added the 5 ns step cap of the sequences bench and documents, took 4,765 s
+of wall time (79 minutes) and 30,073 s of user CPU (501 minutes), with SIGNOFF PASS for all three
+configurations. The sequences bench took 16.7 and 17.5 CPU-minutes at ss and ff (total analysis time), and the
+first read after retention 5.835 and 1.584 ns against 5.834 and 1.584 ns in the run of 7eb4c83.
+
+2.3 Cost of the sense-margin and sequences benches
+--------------------------------------------------
+
+Both benches were changed in their stimulus, search and solver settings only, with the macro's circuits and
+every check kept. CPU times below are ngspice's ``rusage`` total for one run on one thread, or
+``/usr/bin/time`` for a whole ``signoff sim`` command, on a machine shared with other runs. The Newton
+iteration count is the steadier figure (section 2.1).
+
+**Sense margin.** A sample of the committed bench at ss took 23 s: about 2 s to parse, 8.3 s for the write and
+the read to 41 ns (419 accepted and 144 rejected points, 2,318 iterations) and 2.1 s for each of the six SNE
+pulses of the offset search (about 100 accepted points and 530 iterations), read with ``rusage`` after each
+stop. A pulse costs its edges and not its length. The SNE edge and the timer take about 30 points up to the
+rise of SAE, the regeneration 20, and the fall of SNE and SAE with the reset about 45, at steps of 20 to 50 ps.
+The 0.5 ns cap of the print step held the quiet parts of the write and the read to about 50 points.
+
+Running the offset search as a second transient at reltol 1e-3 was ruled out first. The whole bench at 1e-3
+took 12.6 s a sample, but the offset moved by 2 to 4 mV on samples 1 to 3 at ss. As a reference, the committed
+bench was run with gear at reltol 1e-5 on samples 1 to 5 at ss, 1 to 3 at sf and 1, 4 and 5 at fs (about 45 s a
+sample).
+
+Each attempt was run on samples 1 to 5 at ss, sf and fs (``signoff sim signoff/rawhide.toml sense_margin
+--corner X --samples 5 -j 1``) and compared sample by sample with the CI run of 4f2983d, which holds the
+committed bench's 300 samples. The attempts are given in the table below, with the mean of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - iterations a sample, ss / sf / fs
+     - time a sample, ``rusage``, ss / sf / fs
+     - margin against the committed bench
+     - margin against the 1e-5 reference
+   * - committed: gear, six pulses, 2 mV bracket
+     - 5,376 / 5,871 / 5,333
+     - 24.0 / 24.9 / 21.9 s (CI, 8 runs side by side)
+     -
+     - +3.2 to +7.4 mV
+   * - 1: the 32 mV step taken for granted, next difference set at the sample
+     - 4,751 / 5,150 / 4,688
+     - 20.8 / 21.5 / 20.8 s
+     - equal on all 15 samples
+     - as committed
+   * - 2: as 1, trapezoidal integration
+     - 3,667 / 3,915 / 3,403
+     - 16.8 / 20.5 / 14.8 s
+     - -5.1 to +0.4 mV
+     - +1.1 to +5.2 mV
+   * - 3: as 2, 4 mV bracket with the margin at its far end, internal step capped at 5 ns
+     - 3,166 / 3,347 / 2,913
+     - 13.3 / 14.5 / 13.1 s
+     - -6.5 to -0.6 mV
+     - -1.7 to +4.2 mV (+11.2 mV on sample 12 at fs)
+
+What the runs showed:
+
+* Attempt 1 gives the bisection's own result. The 32 mV step after the first is tested only if the last
+  bracket still ends on it, which needs one more pulse where the offset lies beyond 30 mV, and a full search of
+  that side where it lies beyond 32 mV. Sample 74, the only one of 100 beyond 30 mV (43 mV at ss, 39 mV at fs),
+  took ten pulses and gave the committed figures. Setting the next difference at the sample rather than 0.5 ns
+  after SNE starts to fall saved only about two points a pulse.
+* Trapezoidal integration cut the iterations by a third and brought the split closer to the reference on 10
+  of the 11 samples (1.1 to 6.3 mV above it, against 4.3 to 7.4 mV). Its offsets moved by one 2 mV step on 5
+  of the 15 samples, in both directions, and matched the reference on 7 of 11 against 10 of 11. It is not
+  better on every sample: at fs, sample 12 of the runs below put the split 14.2 mV above the reference against
+  6.4 mV for gear at 1e-4.
+* The 4 mV bracket saves one pulse. The offset is still the middle of the last bracket, but the margin is taken
+  at the end of the bracket farther from zero, so the coarser step can only lower it. The 5 ns cap on the
+  internal step removes about 40 points from the quiet parts of the write and the read.
+
+Attempt 3 is committed. Its run of 100 samples at ss (``signoff sim signoff/rawhide.toml sense_margin --corner
+ss --samples 100 -j 1``) took 22.0 CPU-minutes (1,317 s of user and system time by ``/usr/bin/time``). The
+committed bench took 23.2 s a sample on samples 1 to 5 on the same machine (38.7 minutes for 100), and 32.6
+CPU-minutes for 100 samples in the CI run of c628079. Of the 100 samples, 98 took four pulses, one five and
+sample 74 eight. The figures of the 100 samples are given in the
+table below, against the CI run of 4f2983d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at ss, 100 samples
+     - attempt 3
+     - committed bench
+   * - margin, mean less 4 sigma
+     - 260.1 mV
+     - 263.7 mV
+   * - margin, mean / sigma
+     - 486.4 / 56.6 mV
+     - 490.6 / 56.7 mV
+   * - margin against the committed bench, each sample
+     - -9.1 to +1.1 mV
+     -
+   * - offset, mean / sigma
+     - 0.4 / 12.8 mV
+     - 0.1 / 13.0 mV
+   * - read errors
+     - 0
+     - 0
+   * - CPU a sample
+     - 13.2 s
+     - 23.6 s (CI)
+
+Samples 1 to 20 at sf and fs gave a mean less 4 sigma of 251.8 and 433.0 mV against 256.1 and 433.8 mV from the
+same samples of the committed bench, no read error, and 13.1 and 12.0 s a sample. The margin of each sample
+moved by -6.5 to -0.6 mV at sf and by -5.6 to +4.8 mV at fs, where the rise is that of sample 12.
+
+At 13 s a sample the bench still takes about 22 CPU-minutes a corner, more than twice the target of 10. Of
+the 13.4 s of sample 1 at ss, 2.5 s is parsing, 5.7 s the write and the read (275 accepted points) and 0.9 to
+1.5 s each of the four pulses. The write and the read stay at reltol 1e-4, because a looser tolerance raises
+the split (design note 1.17), and the offset needs four or five binary decisions to reach 2 to 4 mV in a
+spread of 13 mV sigma. In the CI run of 7eb4c83, with eight runs side by side, the 100 samples took 25.8, 24.5
+and 21.8 CPU-minutes at ss, sf and fs (ngspice's total elapsed time), against 32.6, 35.6 and 31.4 in the CI
+run of c628079, and gave a mean less 4 sigma of 267, 264 and 451 mV. The target is not met after three
+attempts, and it stays listed in signoff/pending (bench_cost).
+
+**Sequences.** In the CI run of 4f2983d the bench at ss took 1,415 s of analysis (15,029 accepted and 2,082
+rejected points, 51,955 iterations). Of the accepted points, 6,021 fell in the 3 us sleep, exactly two a
+nanosecond: the 0.5 ns print step also caps the internal step, and the supply ramps need far fewer. A write
+cycle took 197 points, a read 226 and an idle cycle 71. The one attempt capped the internal step at 5 ns
+(``.tran 0.5n 4205n 0 5n``), with the print step unchanged. The runs (``signoff sim signoff/rawhide.toml
+sequences --corner X -j 1``) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - accepted points
+     - iterations
+     - analysis time, ``rusage``
+     - analysis time, committed bench (CI of 4f2983d)
+   * - ss
+     - 8,429 (sleep 624)
+     - 38,715
+     - 18.5 min
+     - 23.6 min (51,955 iterations)
+   * - ff
+     - 8,396
+     - 36,825
+     - 16.8 min
+     - 23.1 min (50,550 iterations)
+
+Every figure stayed within 2 ps or 0.3 mV of the committed bench: at ss the first read after retention took
+5.9056 ns against 5.9057 ns, CLK to Q 4.2941 ns against 4.2942 ns, the precharge gap 1.3204 ns against
+1.3186 ns and the highest unselected word line 12.71 mV against 12.68 mV, and at ff 1.5952, 1.0976, 0.2678 ns
+and 31.94 mV against 1.5950, 1.0976, 0.2677 ns and 31.66 mV. Bit errors and missing transitions stayed at 0.
+The sleep now takes 624 points, and a write cycle 172, a read 206 and an idle cycle 34 (18.3 and 16.8 minutes
+of user time for the whole ``signoff sim`` command by ``/usr/bin/time``).
+
+The same cap was then tried on the pattern bench, on the 24-cycle cut at ss of section 2.1 (attempt 7 there).
+It saved 13 % of the accepted points and 6 % of the iterations, but the last read of the cut (cycle 23)
+came 0.36 ns late on every bit (4.41 against 4.21 ns from CLK), while the other four reads moved by less than
+9 ps. After the long steps of the quiet part the first step after the CLK edge was 0.41 ns long, and the
+controller's input bridge sees an edge only at an accepted time point, so the controller started the cycle
+0.41 ns after CLK. The pattern stimulus gives CLK as a PULSE source, whose edge end did not limit that first
+step (0.1 of the step before it, 50 ps under the 0.5 ns cap). The sequences stimulus gives CLK as a PWL source
+with both corners of each edge as breakpoints: in the two runs above, each of the 193 CLK corners was a time
+point and the step after it was 10 ps at most, so the sequences bench keeps the cap. With 1 mV marks 10 ps
+after the start of each CLK edge of the pattern cut (attempt 8 in section 2.1) the late read went away, but the
+saving fell to 2 %, because the pattern bench has no long quiet stretch.
 
 3 Drawn array
 =============
@@ -520,12 +857,19 @@ mended (1.15).
      - 0.52 ns
      - 0.13 ns
      -
-   * - row_decoder_tb, enable delay
+   * - row_decoder_tb, enable delay, first run
      - 1.04 ns
      - 0.52 ns
      - 1.02 ns
      - 1.04 ns
      - 0.25 ns
+     - 1.0 ns
+   * - row_decoder_tb, enable delay, after the resize of 1.13
+     - 0.99 ns
+     - 0.49 ns
+     - 0.96 ns
+     - 0.99 ns
+     - 0.24 ns
      - 1.0 ns
    * - sense_amp_tb, resolve 100 mV
      - 0.41 ns
@@ -576,9 +920,14 @@ after RET fell. The macro contains no kit resistor or capacitor, so the passive 
 equals ss to the last digit). At 0.7 V, which is a retention supply and not an operating one, every block
 still works, at about the speed of ss at 0.9 V.
 
-Two block budgets are missed at slow and cold, as at the first landing (1.13): the enable delay by 4 % and SAE
-to Q by 0.56 ns. The whole read stays at 4.8 ns against 8 ns (pattern and read_timing, extracted array), so
-neither is mended in this pass. Both stay listed in signoff/pending.
+Two block budgets were missed at slow and cold in this run, as at the first landing (1.13): the enable delay by
+4 % and SAE to Q by 0.56 ns. The whole read stays at 4.8 ns against 8 ns (pattern and read_timing, extracted
+array), so neither was mended in this pass. The enable delay was later brought to 0.99 ns at ss by resizing
+its last two stages (1.13). row_decoder_tb was then run again at the five crossings (``make crossings
+CROSSING_BENCHES=row_decoder_tb JOBS=1``), with the figures of the second row above, the highest unselected
+word line at 1.5 mV or less, and no failed run. The other benches that the resize reaches (sense_timer_tb, which
+holds copies of the enable path, and the macro benches) were not run again at the crossings. SAE to Q stays
+listed in signoff/pending.
 
 6 Controller testbench
 ======================
@@ -1079,9 +1428,9 @@ that prints access_error_pct at tt only.
 ``make model-sweep`` ran the model's read timing sequence from 0.70 V to 1.32 V in 20 mV steps with the
 parameters of each corner (``make -j2 model-params``, five corners characterized in 6 minutes of wall time).
 The table below gives part of build/model/access_vs_supply.csv, with the transistor figures where one exists
-(CLK to Q of the pattern bench in the CI run of 02d864d, extracted array, plus the controller's read start of
-tables/controller_delay.csv). A read that gives no valid Q within 12 ns of the CLK rise, inside the 12.5 ns high
-phase, is marked as failing.
+(CLK to Q of the pattern bench in the CI run of 7eb4c83, extracted array, plus the controller's read start of
+tables/controller_delay.csv). The parameters were characterized again after the decoder change of 1.13. A read
+that gives no valid Q within 12 ns of the CLK rise, inside the 12.5 ns high phase, is marked as failing.
 
 .. list-table::
    :header-rows: 1
@@ -1093,44 +1442,45 @@ phase, is marked as failing.
      - sf
      - fs
    * - 0.74 V
-     - 8.23 ns
+     - 8.14 ns
      - fails
-     - 5.39 ns
-     - 10.15 ns
-     - 7.34 ns
+     - 5.33 ns
+     - 10.02 ns
+     - 7.25 ns
    * - 0.80 V
-     - 5.94 ns (transistors 5.88)
-     - 10.12 ns
-     - 4.21 ns
-     - 6.80 ns
-     - 5.53 ns
+     - 5.88 ns (transistors 5.81)
+     - 10.01 ns
+     - 4.16 ns
+     - 6.71 ns
+     - 5.46 ns
    * - 0.90 V
-     - 4.01 ns (4.04)
-     - 5.89 ns (5.92)
-     - 3.08 ns (2.94)
-     - 4.29 ns (4.31)
-     - 3.88 ns (3.90)
+     - 3.96 ns (3.99)
+     - 5.82 ns (5.85)
+     - 3.04 ns (2.91)
+     - 4.24 ns (4.27)
+     - 3.84 ns (3.87)
    * - 1.20 V
-     - 2.01 ns (2.03)
-     - 2.51 ns
-     - 1.76 ns
-     - 1.99 ns
-     - 2.05 ns
+     - 1.99 ns (2.01)
+     - 2.48 ns
+     - 1.74 ns
+     - 1.97 ns
+     - 2.03 ns
    * - 1.32 V
-     - 1.73 ns
-     - 2.04 ns
-     - 1.59 ns (1.62)
-     - 1.66 ns
-     - 1.79 ns
+     - 1.71 ns
+     - 2.02 ns
+     - 1.58 ns (1.61)
+     - 1.65 ns
+     - 1.78 ns
 
-Every model figure lies within 1 % of the transistor figure that exists, except ff at 0.9 V, which is 4.8 %
+Every model figure lies within 2 % of the transistor figure that exists, except ff at 0.9 V, which is 4.5 %
 high because the controller's law in supply is taken from tt (section 8.1). The pattern bench times the worst of
 48 reads and the model was fitted on one. At ss the model's access stays under the specification's 8 ns down to
 0.84 V, and no read completes in the high phase at 0.76 V and below. Below 0.9 V the model extrapolates its
 fit.
 
-``make model-random`` ran 200,000 cycles at 0.9 V with the tt parameters and seed 2026 (49,562 reads, 73,600
-writes, 3,750 retention episodes with VDD at 0.7 V, 3.3 s of CPU) with no mismatch and no unknown Q. The
+``make model-random`` ran 200,000 cycles at 0.9 V with the tt parameters and seed 2026, again after the decoder
+change (49,562 reads, 73,600 writes, 3,750 retention episodes with VDD at 0.7 V, 3.2 s of CPU), with no
+mismatch and no unknown Q. The
 scoreboard was checked against the model with a stage made longer than the clock period (62 mismatches in 300
 cycles) and at 0.5 V, below the stage thresholds (every read unknown).
 

@@ -416,7 +416,7 @@ def controller_point(process, vdd, temp, table=None):
     _, vt, alpha, worst_pct = fit_alpha_power(supplies, delays)
     if worst_pct > FIT_TOLERANCE_PCT:
         raise CharacterizeError(f"controller: alpha-power fit off by {worst_pct:.1f} %")
-    return controller_table.read_start_ns(process, vdd, temp, table), float(vdd), vt, alpha
+    return controller_table.read_start_ns(process, vdd, temp, table, entries), float(vdd), vt, alpha
 
 
 def model_access_ns(parameters, vdd):
@@ -477,7 +477,7 @@ def main(argv=None):
     for stage in STAGES:
         print(f"{stage}_ns = {delays[stage] * 1e9:.6g}")
     print(f"block_clk_to_q_ns = {clk_to_q:.6g}")
-    print(f"block_access_ns = {clk_to_q + max(CONTROLLER_RESERVE_NS, controller[0]):.6g}")
+    print(f"block_access_ns = {clk_to_q + controller_table.share_ns(controller[0]):.6g}")
     print(f"model_access_ns = {model_access_ns(parameters, corner_vdd):.6g}")
     print(f"fit_error_pct = {max(fits.values()):.6g}")
     print(f"read_fail_v = {parameters['read_fail_v']:.6g}")

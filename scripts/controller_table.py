@@ -78,17 +78,23 @@ def read_table(path=None):
     return table
 
 
-def read_start_ns(process, vdd, temp, path=None):
+def read_start_ns(process, vdd, temp, path=None, table=None):
+    """The corner's read start, from the table given or else from the file."""
     key = (process, round(float(vdd), 3), round(float(temp), 1))
-    table = read_table(path)
+    if table is None:
+        table = read_table(path)
     if key not in table:
         raise TableError(f"{path or TABLE}: no entry for {process}, {vdd} V, {temp} C; run make controller-table")
     return table[key]
 
 
-def reserve_ns(process, vdd, temp, path=None):
+def share_ns(read_start):
     """The controller's share of an access: the measured read start, or the reserve where that is larger."""
-    return max(CONTROLLER_RESERVE_NS, read_start_ns(process, vdd, temp, path))
+    return max(CONTROLLER_RESERVE_NS, read_start)
+
+
+def reserve_ns(process, vdd, temp, path=None):
+    return share_ns(read_start_ns(process, vdd, temp, path))
 
 
 # ----------------------------------------------------------------------------
@@ -132,6 +138,9 @@ def main(argv=None):
             found = FIGURE.findall(sys.stdin.read().replace(" = ", "="))
             if len(found) != 1:
                 raise TableError("no single read_start_ns on stdin")
+            missing = [name for name in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
+            if missing:
+                raise TableError(f"{', '.join(missing)} not set")
             table = read_start_ns(os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"])
             print(f"reserve_shortfall_ns = {max(0.0, float(found[0]) - table):.4f}")
             return 0

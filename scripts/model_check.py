@@ -151,7 +151,7 @@ def main(argv=None):
                             environment["TEMP"], {supply: delays for supply, (delays, _) in measured.items()})
         model = model_access_ns(parameters_path, vdd, folder / "model")
         model_datasheet = model_access_ns(parameters_path, DATASHEET_V, folder / "model_datasheet")
-        controller_ns = max(ch.CONTROLLER_RESERVE_NS, controller[0])
+        controller_ns = ch.controller_table.share_ns(controller[0])
         transistors = transistor_access_ns(folder / "macro", vdd, controller_ns) if compare else None
     except (ModelCheckError, ch.CharacterizeError, ch.controller_table.TableError, ValueError, OSError) as error:
         print(f"model_check: {error}", file=sys.stderr)

@@ -28,6 +28,17 @@ def test_reserve_is_the_larger(point, expected):
     assert table.reserve_ns(*point, CASE) == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("read_start, expected", [(0.31, 0.5), (1.61, 1.61)])
+def test_share_is_the_larger(read_start, expected):
+    assert table.share_ns(read_start) == pytest.approx(expected)
+
+
+def test_entry_found_in_a_table_given():
+    entries = {("ss", 0.9, -40.0): 1.7, ("tt", 1.2, 27.0): 0.6}
+    assert table.read_start_ns("ss", 0.9, -40, table=entries) == pytest.approx(1.7)
+    assert table.read_start_ns("tt", 1.2, 27, table=entries) == pytest.approx(0.6)
+
+
 def test_missing_point_fails():
     with pytest.raises(table.TableError, match="no entry"):
         table.read_start_ns("ff", 1.32, 85, CASE)
@@ -64,3 +75,12 @@ def test_shortfall_against_table(monkeypatch, capsys):
         monkeypatch.setenv(name, value)
     assert table.main(["--shortfall"]) == 0
     assert capsys.readouterr().out.strip() == "reserve_shortfall_ns = 0.0800"
+
+
+def test_shortfall_without_corner_fails(monkeypatch, capsys):
+    monkeypatch.setattr(table, "TABLE", CASE)
+    monkeypatch.setattr(sys, "stdin", __import__("io").StringIO("read_start_ns = 0.7000\n"))
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert table.main(["--shortfall"]) != 0
+    assert "SIGNOFF_PROCESS" in capsys.readouterr().err

@@ -66,10 +66,11 @@ figure does not cover.
 
 ## 3 Results
 
-The figures below are from `.ci/run` of 2026-12-25 on a fresh clone of commit c628079 with an empty HOME, which
+The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit 7eb4c83 with an empty HOME, which
 runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
-signoff/rawhide_schematic.toml (5,253 s of wall time). Later commits changed documents only. In the source
-column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows, simulated from its
+signoff/rawhide_schematic.toml (5,102 s of wall time). Later commits changed documents and the sequences
+bench's step cap, which moved its figures by 2 ps or less where it was compared (design notes 2.3). In the
+source column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows, simulated from its
 extracted layout (capacitance only), beside the schematic periphery and the cosimulated controller;
 "schematic" means the SPICE netlists of cells/ alone; "model" means the real-number model; "routed" means the
 controller after the stock OpenROAD flow. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V,
@@ -86,14 +87,14 @@ The main function, the pattern test, is given in the table below.
 |---|---|---|---|---|
 | bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | extracted |
 | bit errors (stretch) | tt, 0.8 V | 0 | 0 | extracted |
-| read access, CLK to Q plus the controller's read start | tt / ff | 2.03 / 1.62 ns | none | extracted |
-| read access | ss / sf / fs, 0.9 V | 5.92 / 4.31 / 3.90 ns | 8 ns | extracted |
-| read access | tt / ff, 0.9 V | 4.04 / 2.94 ns | 8 ns | extracted |
-| read access (stretch) | tt, 0.8 V | 5.88 ns | none | extracted |
+| read access, CLK to Q plus the controller's read start | tt / ff | 2.01 / 1.61 ns | none | extracted |
+| read access | ss / sf / fs, 0.9 V | 5.85 / 4.27 / 3.87 ns | 8 ns | extracted |
+| read access | tt / ff, 0.9 V | 3.99 / 2.91 ns | 8 ns | extracted |
+| read access (stretch) | tt, 0.8 V | 5.81 ns | none | extracted |
 | smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.27 ns | at least 0.1 ns (project) | extracted |
-| highest WL or WWL of a row not accessed | worst, ff | 2.29 % of VDD | at most 10 % (project) | extracted |
+| highest WL or WWL of a row not accessed | worst, ff | 2.34 % of VDD | at most 10 % (project) | extracted |
 | expected Q transitions that never came | every run | 0 | 0 (project) | extracted |
-| largest dip of a kept Q bit | worst, ff | 0.61 mV | none | extracted |
+| largest dip of a kept Q bit | worst, ff | 0.59 mV | none | extracted |
 
 The project's own macro and column benches, which cover findings of the design review, are given in the table
 below.
@@ -101,18 +102,18 @@ below.
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
 | bit errors: opposite-value reads, write after read, retention at 0.7 V, every word read back | ss / ff | 0 / 0 | 0 | extracted |
-| read access of the first read after retention | ss / ff | 5.91 / 1.60 ns | 8 ns | extracted |
-| smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.27 ns / 2.40 % of VDD | at least 0.1 ns / at most 10 % | extracted |
-| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 5.89 / 5.19 ns | 8 ns | extracted |
-| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 264 / 259 / 442 mV | 50 mV | schematic column, extracted wire loads |
+| read access of the first read after retention | ss / ff | 5.83 / 1.58 ns | 8 ns | extracted |
+| smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.27 ns / 2.48 % of VDD | at least 0.1 ns / at most 10 % | extracted |
+| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 5.83 / 5.15 ns | 8 ns | extracted |
+| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 267 / 264 / 451 mV | 50 mV | schematic column, extracted wire loads |
 | read of the opposite value just written, every sample | ss / sf / fs | 0 errors | 0 | schematic column, extracted wire loads |
-| sense amplifier input offset, sigma | ss / sf / fs | 13.0 / 13.2 / 13.0 mV | none | schematic |
+| sense amplifier input offset, sigma | ss / sf / fs | 12.8 / 13.1 / 13.2 mV | none | schematic |
 
 The other rows of the specification are given in the table below.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 61.1 uA | 150 uA | extracted |
+| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 62.5 uA | 150 uA | extracted |
 | leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 234 nA | 500 nA | extracted |
 | leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 235 nA | 500 nA | schematic |
 | read SNM, mean less 4 sigma | 0.9 V, tt / worst (sf) | 223 / 201 mV | 50 mV | schematic |
@@ -127,8 +128,8 @@ same CI run.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| model access against transistors, read timing sequence | tt | 0.51 % (model 2.008 ns, transistors 2.018 ns) | 15 % | model against extracted (design notes 8.3) |
-| model access (stretch) | ss, 0.9 V | 5.89 ns | 8 ns | model (design notes 8.3) |
+| model access against transistors, read timing sequence | tt | 0.70 % (model 1.987 ns, transistors 2.001 ns) | 15 % | model against extracted (design notes 8.3) |
+| model access (stretch) | ss, 0.9 V | 5.82 ns | 8 ns | model (design notes 8.3) |
 | controller bench: failures / unknown outputs after reset | Icarus, seed 1597, 4,000 random cycles and the review's cases | 0 / 0 | 0 / 0 | RTL and model (design notes 6) |
 | controller, stock OpenROAD flow: route violations | | 0 | 0 | routed (design notes 7.1) |
 | controller setup / hold slack, slow and fast Liberty, 5 % derate | worst | 6.02 / 0.15 ns | at least 0 | routed (design notes 7.1) |
@@ -140,9 +141,9 @@ All three configurations ended in SIGNOFF PASS: signoff/rawhide.toml (every row 
 project, the goals and three planted faults), signoff/rawhide_array.toml (DRC, LVS, extraction, the extracted
 leakage row and the planted layout slip, caught by LVS) and signoff/rawhide_schematic.toml (the schematic
 leakage row and the planted pull-up bulk slip, caught by the leakage row). signoff/pending lists only the
-project's own targets that are not met: the block budgets of the enable path and of the sense amplifier and
-latch at slow and cold, and the run time of the pattern bench and of the whole CI (design notes, sections 1.13,
-2.1 and 2.2). The datasheet (doc/datasheet.rst) gives every figure by corner.
+project's own targets that are not met: the block budget of the sense amplifier and latch at slow and cold,
+and the run time of the pattern bench, of the sense-margin bench and of the whole CI (design notes, sections
+1.13, 2.1, 2.2 and 2.3), each with its recorded attempts. The datasheet (doc/datasheet.rst) gives every figure by corner.
 
 ## 4 Quick start
 
