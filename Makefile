@@ -43,7 +43,7 @@ ctrl-bench:
 # One block bench at one corner, while sizing: make block BENCH=sr_latch_tb CORNER=ss
 BENCH  ?= controller_tb
 CORNER ?= tt
-block: netlists cosim
+block: netlists cosim layout
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) -j 1 --out build/blocks/$(BENCH)_$(CORNER)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI:
@@ -52,7 +52,7 @@ CROSSING_BENCHES := controller_tb pch_driver_tb row_decoder_tb sense_amp_tb sens
                     wde_driver_tb write_driver_tb
 CROSSINGS        := ss ff:vdd=0.9 ff:vdd=0.7 ss_bcs ff_wcs
 JOBS             ?= 2
-crossings: netlists cosim
+crossings: netlists cosim layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do rm -rf build/crossings/$${bench}_*; done; rm -f build/crossings/failed.txt
 	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \

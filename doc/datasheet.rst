@@ -268,7 +268,7 @@ Every figure below names its source and the run that made it. "extracted" is the
 and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
 the controller; "schematic" is the SPICE netlists of cells/ alone; "model" is the real-number SystemVerilog
 model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
-HOME, which runs ``make check``; the figures of this datasheet are from its run on commit 7eb4c83 unless a
+HOME, which runs ``make check``; the figures of this datasheet are from its run on commit a3287b4 unless a
 section names another run. Each access time is CLK to Q of the macro plus the controller's read start at the
 same point (section 6.6), or 0.5 ns where that is larger. Statistical figures are the mean less 4 sigma of 100
 fixed-seed mismatch samples. No figure depends on a trim, because the macro has none (section 9).
@@ -277,7 +277,7 @@ fixed-seed mismatch samples. No figure depends on a trim, because the macro has 
 ----------------------------
 
 The pattern test writes a checkerboard, its inverse and address-in-data into every word at 40 MHz, and reads
-each back. Its results are given in the table below (extracted array, CI run of 7eb4c83).
+each back. Its results are given in the table below (extracted array, CI run of a3287b4).
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +340,7 @@ the time from CLK at the pin to the last Q bit past half the supply, plus the co
 -------------------
 
 The margins of the schematic cell are given in the table below as mean less 4 sigma of 100 samples, with the
-mean and sigma beside it (CI run of 7eb4c83). The read butterfly is taken with the bitlines clamped at VDD,
+mean and sigma beside it (CI run of a3287b4). The read butterfly is taken with the bitlines clamped at VDD,
 which is the worst case of read disturbance, and the hold butterfly with the bitlines at VDD and at VSS, the
 smaller being kept.
 
@@ -386,7 +386,7 @@ smaller being kept.
 6.4 Supply current and leakage
 ------------------------------
 
-Supply current and leakage are given in the table below (CI run of 7eb4c83).
+Supply current and leakage are given in the table below (CI run of a3287b4).
 
 .. list-table::
    :header-rows: 1
@@ -433,11 +433,11 @@ makes again at tt in the model_check bench. Its figures are given in the table b
    * - model access against the transistors, read timing sequence
      - 0.70 % (model 1.987 ns, transistors 2.001 ns)
      - 15 %
-     - model against extracted array, model_check bench at tt, CI run of 7eb4c83
+     - model against extracted array, model_check bench at tt, CI run of a3287b4
    * - model access
      - 5.82 ns
      - 8 ns (stretch row)
-     - model, ss, 0.9 V, model_check bench at ss, CI run of 7eb4c83
+     - model, ss, 0.9 V, model_check bench at ss, CI run of a3287b4
    * - read failure supply, nominal cell
      - 82 mV
      -
@@ -455,7 +455,7 @@ are not the macro's operating limits, which are set by the periphery and given i
 
 The controller is synthesised into the kit's standard cells by the stock OpenROAD flow (scripts/ctrl_flow.sh)
 at 40 MHz, and its timing is checked at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of 7eb4c83; the
+corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of a3287b4; the
 cell count and the pin setup and hold from OpenSTA on the routed database of an earlier run of the same flow,
 design notes 7.1).
 
@@ -517,7 +517,7 @@ the 8 ns limit.
 -------------------
 
 The project's own benches cover findings of the design review that no row of the specification reaches. Their
-results are given in the table below (CI run of 7eb4c83).
+results are given in the table below (CI run of a3287b4).
 
 .. list-table::
    :header-rows: 1
@@ -595,10 +595,10 @@ The drawn array is given in the table below.
      - layout
    * - DRC in the kit's deck
      - 0 errors
-     - layout, CI run of 7eb4c83
+     - layout, CI run of a3287b4
    * - LVS against cells/sram_array.sp
      - match
-     - layout, CI run of 7eb4c83
+     - layout, CI run of a3287b4
 
 The periphery is not drawn. Its area is not given.
 

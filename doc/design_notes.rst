@@ -210,13 +210,14 @@ dips to 0.42 to 0.47 V, so the input inverter must not act near VDD/2. Its PMOS 
 an input of 0.3 V and 3.9 uA at 0.2 V (kit tables, ss, -40 C), and the set edge crossed VDD/2 when the winner
 was near 0.07 V in the committed cells and near 0.15 V in attempt 3 (0.95 and 0.77 ns after SAE). The latch and
 output stage then take another 0.24 ns at least. These edges are from sr_latch_tb run with a 10 ps print step,
-which gave 1.464 ns for the committed cells and 1.021 ns for attempt 3. The bench's own 0.1 ns step gives
-figures 0.5 to 1.7 % lower. A budget of 0.9 ns would need the set edge within about 0.6 ns,
-when the winner has only just passed the kept loser's dip. Wider input inverters help, but they load the
-outputs that already carry the 0.9 um2 gates of the NMOS pair, and they raise the kept-bit figures. The
-budget can be met only by a sense amplifier whose loser dips less or that regenerates at a higher common mode,
-or by giving the sense amplifier and latch more of the read budget, which the whole read (5.9 ns against 8 ns)
-allows.
+which gave 1.464 ns for the committed cells and 1.021 ns for attempt 3. The bench's own 0.1 ns step then gave
+figures 0.5 to 1.7 % lower, because it lets the steps across the latch's edges grow to 0.1 ns and the measure
+interpolates between them. The bench now prints at 10 ps (``.tran 10p 105n``), and ``make crossings`` gave
+1.4636 ns at ss with it. A budget of 0.9 ns would need the set edge within about 0.6 ns, when the winner has
+only just passed the kept loser's dip. Wider input inverters help, but they load the outputs that already carry
+the 0.9 um2 gates of the NMOS pair, and they raise the kept-bit figures. The budget can be met only by a sense
+amplifier whose loser dips less or that regenerates at a higher common mode, or by giving the sense amplifier
+and latch more of the read budget, which the whole read (5.9 ns against 8 ns) allows.
 
 The precharge devices are larger than they need to be: a written bitline is back within 10 mV of VDD in
 0.66 ns at ss against the 5 ns target (a scratch bench of the cell work). They were left as they are, so the
@@ -360,6 +361,14 @@ for granted and tests it only if the last bracket still ends on it. Its first cu
 had been presumed, also when a later step had already moved that end of the bracket, so every sample took six
 pulses as before (``signoff sim signoff/rawhide.toml sense_margin --corner ss``, sample 1). The presumption is now
 dropped as soon as the bracket leaves it, and samples 1 to 5 took five pulses with the same figures.
+
+1.27 Crossings without the drawn array
+--------------------------------------
+
+On a fresh checkout ``make crossings CROSSING_BENCHES="sense_timer_tb sr_latch_tb"`` failed every
+sense_timer_tb run with "there is no file build/gds/sram_array.gds", because sense_timer_tb simulates the
+replica row of the extracted array and the crossings and block targets did not build the layout. Both targets
+now depend on it, and the five sense_timer_tb runs then completed (section 5).
 
 2 Run time
 ==========
@@ -596,18 +605,20 @@ The CI run of commit 4f2983d, which changed documents only, took 5,479 s of wall
 minutes of user CPU, with the same verdicts and figures. The whole CI is 2.8 times over its target of 200
 CPU-minutes. The eight pattern runs alone took 339 CPU-minutes in the run of 02d864d (table above).
 
-The CI run of commit 7eb4c83, with the decoder change of 1.13, the sense-margin bench of section 2.3 and the
-sequences bench still at the 0.5 ns cap, took 5,102 s of wall time (85 minutes) and 30,935 s of user CPU (516
-minutes), by ``/usr/bin/time``, with SIGNOFF PASS for all three configurations. Its eight pattern runs took 40.3
-to 45.1 CPU-minutes each (ngspice's total analysis time: tt 44.3, ss 45.1, ff 42.9, sf 44.9, fs 41.7, tt at
-0.9 V 43.7, ff at 0.9 V 40.3, tt at 0.8 V 42.3), 345 CPU-minutes together, and their access figures are those
-of the README. The whole CI is 2.6 times over its target of 200 CPU-minutes, and the pattern bench alone is
-1.7 times over it.
+The previous session ran CI twice on the decoder change of 1.13, the sense-margin bench of section 2.3 and the
+sequences bench, first at its old 0.5 ns cap (5,102 s of wall time and 516 minutes of user CPU) and then with
+its 5 ns step cap (4,765 s and 501 minutes), both with SIGNOFF PASS for all three configurations. Its machine
+was shut down before those commits landed, and the same sources went in as commit a3287b4.
 
-The CI run of commit f840472, which added the 5 ns step cap of the sequences bench and documents, took 4,765 s
-of wall time (79 minutes) and 30,073 s of user CPU (501 minutes), with SIGNOFF PASS for all three
-configurations. The sequences bench took 16.7 and 17.5 CPU-minutes at ss and ff (total analysis time), and the
-first read after retention 5.835 and 1.584 ns against 5.834 and 1.584 ns in the run of 7eb4c83.
+The CI run of commit a3287b4, on another machine with eight cores and otherwise idle, took 5,156 s of wall time
+(86 minutes) and 31,145 s of user CPU (519 minutes) with 168 s of system time, by ``/usr/bin/time``, with
+SIGNOFF PASS for all three configurations and every figure of the README equal to the earlier runs'. Its
+eight pattern runs took 45.4 to 51.3 CPU-minutes each (ngspice's total analysis time: tt 50.3, ss 51.3, ff
+48.2, sf 50.9, fs 48.2, tt at 0.9 V 49.9, ff at 0.9 V 45.4, tt at 0.8 V 48.0), 392 CPU-minutes together,
+against 40.3 to 45.1 and 345 together in the first of the earlier runs, for the same work on a slower machine.
+The sequences bench took 18.6 and 17.6 CPU-minutes at ss and ff, inside its target of 20, read_timing 2.9 and
+3.3 at -40 C and 85 C, and supply_current 6.6. The whole CI is 2.6 times over its target of 200 CPU-minutes,
+and the pattern bench alone is 2.0 times over it.
 
 2.3 Cost of the sense-margin and sequences benches
 --------------------------------------------------
@@ -718,9 +729,10 @@ At 13 s a sample the bench still takes about 22 CPU-minutes a corner, more than 
 the 13.4 s of sample 1 at ss, 2.5 s is parsing, 5.7 s the write and the read (275 accepted points) and 0.9 to
 1.5 s each of the four pulses. The write and the read stay at reltol 1e-4, because a looser tolerance raises
 the split (design note 1.17), and the offset needs four or five binary decisions to reach 2 to 4 mV in a
-spread of 13 mV sigma. In the CI run of 7eb4c83, with eight runs side by side, the 100 samples took 25.8, 24.5
-and 21.8 CPU-minutes at ss, sf and fs (ngspice's total elapsed time), against 32.6, 35.6 and 31.4 in the CI
-run of c628079, and gave a mean less 4 sigma of 267, 264 and 451 mV. The target is not met after three
+spread of 13 mV sigma. In the CI run of a3287b4, with eight runs side by side, the 100 samples took 25.8, 23.5
+and 21.0 CPU-minutes at ss, sf and fs (ngspice's total elapsed time; 22.7, 20.9 and 18.4 minutes of total
+analysis time), against 32.6, 35.6 and 31.4 in the CI run of c628079, and gave a mean less 4 sigma of 267, 264
+and 451 mV. The target is not met after three
 attempts, and it stays listed in signoff/pending (bench_cost).
 
 **Sequences.** In the CI run of 4f2983d the bench at ss took 1,415 s of analysis (15,029 accepted and 2,082
@@ -892,10 +904,31 @@ mended (1.15).
      - 1.33 ns
      - 0.27 ns
      - above 0.1 ns
+   * - sense_timer_tb, split at SAE, after the resize of 1.13
+     - 491 mV
+     - 535 mV
+     - 419 mV
+     - 491 mV
+     - 726 mV
+     -
+   * - sense_timer_tb, precharge gap, after the resize of 1.13
+     - 1.32 ns
+     - 0.61 ns
+     - 1.26 ns
+     - 1.32 ns
+     - 0.27 ns
+     - above 0.1 ns
    * - sr_latch_tb, SAE to Q
      - 1.46 ns
      - 0.74 ns
      - 1.29 ns
+     - 1.46 ns
+     - 0.41 ns
+     - 0.9 ns with the sense amplifier
+   * - sr_latch_tb, SAE to Q, 10 ps print step (1.13)
+     - 1.46 ns
+     - 0.74 ns
+     - 1.28 ns
      - 1.46 ns
      - 0.41 ns
      - 0.9 ns with the sense amplifier
@@ -921,13 +954,17 @@ equals ss to the last digit). At 0.7 V, which is a retention supply and not an o
 still works, at about the speed of ss at 0.9 V.
 
 Two block budgets were missed at slow and cold in this run, as at the first landing (1.13): the enable delay by
-4 % and SAE to Q by 0.56 ns. The whole read stays at 4.8 ns against 8 ns (pattern and read_timing, extracted
-array), so neither was mended in this pass. The enable delay was later brought to 0.99 ns at ss by resizing
+4 % and SAE to Q by 0.56 ns. The whole read stayed at 4.8 ns against 8 ns (pattern and read_timing, extracted
+array, with the 0.5 ns controller reserve of that time), so neither was mended in this pass. With the
+controller's measured read start (7.3) the whole read is 5.9 ns at ss. The enable delay was later brought to 0.99 ns at ss by resizing
 its last two stages (1.13). row_decoder_tb was then run again at the five crossings (``make crossings
 CROSSING_BENCHES=row_decoder_tb JOBS=1``), with the figures of the second row above, the highest unselected
-word line at 1.5 mV or less, and no failed run. The other benches that the resize reaches (sense_timer_tb, which
-holds copies of the enable path, and the macro benches) were not run again at the crossings. SAE to Q stays
-listed in signoff/pending.
+word line at 1.5 mV or less, and no failed run. sense_timer_tb, which holds copies of the enable path, was run
+again at the five crossings in the same way (``make crossings CROSSING_BENCHES=sense_timer_tb JOBS=2``), with
+no failed run. The split at SAE moved by 2 mV at most and the precharge gap by 0.01 ns at most (the rows after
+the resize above). sr_latch_tb was run again at the crossings with its 10 ps print step (1.13), and SAE to Q
+moved by 0.01 ns at most. The macro benches were not run at the crossings. SAE to Q stays listed in
+signoff/pending.
 
 6 Controller testbench
 ======================
@@ -1428,7 +1465,7 @@ that prints access_error_pct at tt only.
 ``make model-sweep`` ran the model's read timing sequence from 0.70 V to 1.32 V in 20 mV steps with the
 parameters of each corner (``make -j2 model-params``, five corners characterized in 6 minutes of wall time).
 The table below gives part of build/model/access_vs_supply.csv, with the transistor figures where one exists
-(CLK to Q of the pattern bench in the CI run of 7eb4c83, extracted array, plus the controller's read start of
+(CLK to Q of the pattern bench in the CI run of a3287b4, extracted array, plus the controller's read start of
 tables/controller_delay.csv). The parameters were characterized again after the decoder change of 1.13. A read
 that gives no valid Q within 12 ns of the CLK rise, inside the 12.5 ns high phase, is marked as failing.
 

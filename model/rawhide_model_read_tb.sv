@@ -17,47 +17,10 @@ module rawhide_model_read_tb;
     localparam logic [3:0]  ROW        = 4'd10;
     localparam logic [3:0]  OTHER_ROW  = 4'd5;
 
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic        ret = 1'b0;
-    logic        rd  = 1'b0;
-    logic        wr  = 1'b0;
-    logic [3:0]  a   = '0;
-    logic [15:0] d   = '0;
-    logic [15:0] q;
     real         vdd;
     int          errors = 0;
 
-    rawhide_model dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .ret   (ret),
-        .rd    (rd),
-        .wr    (wr),
-        .a     (a),
-        .d     (d),
-        .q     (q),
-        .vdd   (vdd)
-    );
-
-    // ------------------------------------------------------------------------
-    // Clock and reset
-    // ------------------------------------------------------------------------
-    initial begin
-        #(FIRST_RISE_NS);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD_NS / 2);
-            clk = 1'b0;
-            #(PERIOD_NS / 2);
-        end
-    end
-
-    initial begin
-        rst_n = 1'b1;
-        #0.5 rst_n = 1'b0;
-        #1.5 rst_n = 1'b1;
-    end
+    `include "rawhide_model_harness.svh"
 
     // ------------------------------------------------------------------------
     // Cycles

@@ -75,7 +75,8 @@ def model_access_ns(parameters_path, vdd, folder, root=ROOT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "rawhide_model_read_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(root / name) for name in MODEL_SOURCES)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(root / "model"), "-o", str(binary),
+                               *(str(root / name) for name in MODEL_SOURCES)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelCheckError(f"iverilog failed: {compiled.stderr.strip()}")

@@ -29,7 +29,7 @@ class RecordError(Exception):
 
 def compile_bench(bench, folder):
     binary = Path(folder, Path(bench).stem + ".vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / bench),
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary), str(ROOT / bench),
                              *(str(ROOT / name) for name in MODEL)], capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"iverilog failed on {bench}: {result.stderr.strip()}")

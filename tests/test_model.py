@@ -30,7 +30,7 @@ def binary(tmp_path_factory):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
     path = tmp_path_factory.mktemp("model") / "model_test_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(path), *map(str, SOURCES)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(path), *map(str, SOURCES)], check=True)
     return path
 
 

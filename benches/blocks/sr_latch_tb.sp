@@ -34,7 +34,7 @@ XDUT     OUTN OUTP Q VDD 0 sr_latch
 XBUFQ    QOUT Q VDD 0 sg13g2_buf_2
 
 .save v(VDD) v(SAE) v(OUTP) v(OUTN) v(Q) v(xdut.set) v(xdut.reset)
-.tran 0.1n 105n
+.tran 10p 105n
 
 .control
 set num_threads=1

@@ -6,36 +6,13 @@
 
 module model_test_tb;
 
-    localparam real PERIOD_NS = 25.0;
+    localparam real PERIOD_NS     = 25.0;
+    localparam real FIRST_RISE_NS = 5.0;
 
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic        ret = 1'b0;
-    logic        rd  = 1'b0;
-    logic        wr  = 1'b0;
-    logic [3:0]  a   = '0;
-    logic [15:0] d   = '0;
-    logic [15:0] q;
     real         vdd = 1.2;
     realtime     rise;
 
-    rawhide_model dut (.clk(clk), .rst_n(rst_n), .ret(ret), .rd(rd), .wr(wr), .a(a), .d(d), .q(q), .vdd(vdd));
-
-    initial begin
-        #5.0;
-        forever begin
-            clk = 1'b1;
-            #(PERIOD_NS / 2);
-            clk = 1'b0;
-            #(PERIOD_NS / 2);
-        end
-    end
-
-    initial begin
-        rst_n = 1'b1;
-        #0.5 rst_n = 1'b0;
-        #1.5 rst_n = 1'b1;
-    end
+    `include "rawhide_model_harness.svh"
 
     // Each step sets the inputs 7.5 ns before an edge. A read reports q when it
     // changes, or 15 ns after the edge; other steps report q before the next edge.

@@ -66,10 +66,10 @@ figure does not cover.
 
 ## 3 Results
 
-The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit 7eb4c83 with an empty HOME, which
+The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit a3287b4 with an empty HOME, which
 runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
-signoff/rawhide_schematic.toml (5,102 s of wall time). Later commits changed documents and the sequences
-bench's step cap, which moved its figures by 2 ps or less where it was compared (design notes 2.3). In the
+signoff/rawhide_schematic.toml (5,156 s of wall time). Later commits changed documents, block benches that CI
+does not run, and the shared harness of the model's testbenches. In the
 source column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows, simulated from its
 extracted layout (capacitance only), beside the schematic periphery and the cosimulated controller;
 "schematic" means the SPICE netlists of cells/ alone; "model" means the real-number model; "routed" means the
@@ -154,10 +154,10 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 | command | what it does | time |
 |---|---|---|
 | `make test` | the Python tests of the measurements, generators and scripts | 15 s |
-| `make pattern` | the pattern test of the whole macro at typical (1.2 V, 27 C, 40 MHz) | 40 min, one core |
+| `make pattern` | the pattern test of the whole macro at typical (1.2 V, 27 C, 40 MHz) | 40 to 50 min, one core |
 | `make check` | `make test`, then the whole sign-off: signoff/rawhide.toml, signoff/rawhide_array.toml, signoff/rawhide_schematic.toml | 85 to 95 min on 8 cores |
 | `make block BENCH=name CORNER=corner` | one block bench of benches/blocks/ at one corner, for the design notes | 1 s to 4 min |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores of an idle machine |
 | `make ctrl-bench` | the controller's self-checking testbench around the model, in Icarus | 1 s |
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, with slack at slow and fast | 70 s |
 | `make ctrl-delay CORNER=corner` | CLK to each enable of the synthesized controller as kit-cell transistors | 2 min |
