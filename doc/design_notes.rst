@@ -610,15 +610,20 @@ sequences bench, first at its old 0.5 ns cap (5,102 s of wall time and 516 minut
 its 5 ns step cap (4,765 s and 501 minutes), both with SIGNOFF PASS for all three configurations. Its machine
 was shut down before those commits landed, and the same sources went in as commit a3287b4.
 
-The CI run of commit a3287b4, on another machine with eight cores and otherwise idle, took 5,156 s of wall time
-(86 minutes) and 31,145 s of user CPU (519 minutes) with 168 s of system time, by ``/usr/bin/time``, with
-SIGNOFF PASS for all three configurations and every figure of the README equal to the earlier runs'. Its
-eight pattern runs took 45.4 to 51.3 CPU-minutes each (ngspice's total analysis time: tt 50.3, ss 51.3, ff
-48.2, sf 50.9, fs 48.2, tt at 0.9 V 49.9, ff at 0.9 V 45.4, tt at 0.8 V 48.0), 392 CPU-minutes together,
-against 40.3 to 45.1 and 345 together in the first of the earlier runs, for the same work on a slower machine.
-The sequences bench took 18.6 and 17.6 CPU-minutes at ss and ff, inside its target of 20, read_timing 2.9 and
-3.3 at -40 C and 85 C, and supply_current 6.6. The whole CI is 2.6 times over its target of 200 CPU-minutes,
-and the pattern bench alone is 2.0 times over it.
+The CI run of commit a3287b4, on another machine with eight cores, took 5,169 s of wall time (86 minutes) and
+31,145 s of user CPU (519 minutes) with 168 s of system time, by ``/usr/bin/time``, with SIGNOFF PASS for all
+three configurations and every figure of the README equal to the earlier runs'. For its first 37 minutes two
+more ngspice runs (the crossings of section 5) shared the eight cores, and its eight pattern runs took 45.4 to
+51.3 CPU-minutes each.
+
+The CI run of commit f358a0b, which shares one harness among the model's testbenches and changes block benches
+outside CI and documents, took 5,022 s of wall time (84 minutes) and 32,377 s of user CPU (540 minutes), with
+the machine otherwise idle, SIGNOFF PASS for all three configurations and the values of every row equal to
+those of the run of a3287b4. Its eight pattern runs took 41.4 to 47.3 CPU-minutes each (ngspice's total
+analysis time: tt 46.3, ss 46.1, ff 44.4, sf 47.3, fs 43.9, tt at 0.9 V 45.9, ff at 0.9 V 41.4, tt at 0.8 V
+43.6), 359 CPU-minutes together, the sequences bench 19.3 and 18.4 CPU-minutes at ss and ff, inside its
+target of 20, and the sense-margin bench 24.6, 20.9 and 19.1 at ss, sf and fs. The whole CI is 2.7 times
+over its target of 200 CPU-minutes, and the pattern bench alone is 1.8 times over it.
 
 2.3 Cost of the sense-margin and sequences benches
 --------------------------------------------------
