@@ -1,11 +1,12 @@
 # ============================================================================
 # Makefile  Build, tests and sign-off of rawhide-store
 # ============================================================================
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench ctrl-flow ctrl-delay controller-table block crossings \
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench ctrl-flow ctrl-delay ctrl-setup-hold controller-table block crossings \
         datasheet-plots model-params model-sweep model-random clean
 
 all: tables netlists stimulus cosim layout
@@ -31,7 +32,25 @@ test:
 signoff: netlists stimulus cosim
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff signoff-array signoff-schematic
+# The two short configurations run beside the macro's, and every verdict is
+# printed at the end even when an earlier step failed
+CHECK_LOGS := build/check
+check: netlists stimulus cosim layout
+	rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(SIGNOFF) run $(ARRAY_CONFIG) > $(CHECK_LOGS)/rawhide_array.log 2>&1 & array=$$!; \
+	$(SIGNOFF) run signoff/rawhide_schematic.toml > $(CHECK_LOGS)/rawhide_schematic.log 2>&1 & schematic=$$!; \
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee $(CHECK_LOGS)/rawhide.log; \
+	[ "$${PIPESTATUS[0]}" = 0 ] || status=1; \
+	wait $$array || status=1; \
+	wait $$schematic || status=1; \
+	cat $(CHECK_LOGS)/rawhide_array.log $(CHECK_LOGS)/rawhide_schematic.log; \
+	echo; echo "== verdicts =="; \
+	for name in rawhide rawhide_array rawhide_schematic; do \
+	    printf '%-20s %s\n' "$$name" "$$(tail -n 1 $(CHECK_LOGS)/$$name.log)"; \
+	done; \
+	exit $$status
 
 pattern: netlists stimulus cosim
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
@@ -83,6 +102,13 @@ ctrl-flow:
 
 ctrl-delay: netlists
 	$(SIGNOFF) sim $(CONFIG) ctrl_delay --corner $(CORNER) -j 1
+
+# Controller input setup and hold at the 0.9 V corners, outside CI
+SETUP_HOLD_CORNERS ?= ss sf fs
+ctrl-setup-hold: netlists
+	for corner in $(SETUP_HOLD_CORNERS); do \
+	    $(SIGNOFF) sim benches/blocks/blocks.toml ctrl_setup_hold --corner $$corner -j 1 \
+	        --out build/ctrl_setup_hold/$$corner || exit 1; done
 
 # Controller read start at every point of the macro benches (generated table)
 controller-table: netlists

@@ -22,6 +22,12 @@ sense margin of one column
 * 1e-5 on 10 of the 11 samples compared (design notes 2.3).
 .options method=trap reltol=1e-4 rshunt=1e12 klu noopiter
 
+* Value written into row 0, every other cell holding its complement, and the
+* bitlines left floating from their set levels before each offset decision.
+* The sign-off rows run the defaults; the other settings are for the block
+* study of design notes 2.5.
+.param written=1 floating=0
+
 * ----------------------------------------------------------------------------
 * Supply and controller outputs
 * ----------------------------------------------------------------------------
@@ -42,7 +48,8 @@ VSNE    SNE_SOURCE        0 PWL(0n 0 27n 0 27.1n {vdd} 39.5n {vdd} 39.6n 0
 +                               73n 0 73.1n {vdd} 75.5n {vdd} 75.6n 0 78n 0 78.1n {vdd} 80.5n {vdd} 80.6n 0
 +                               83n 0 83.1n {vdd} 85.5n {vdd} 85.6n 0 88n 0 88.1n {vdd} 90.5n {vdd} 90.6n 0)
 VWRITE  WRITE_SOURCE      0 PWL(0n 0 2n 0 2.1n {vdd} 14.5n {vdd} 14.6n 0)
-VD      D_SOURCE          0 {vdd}
+VD      D_SOURCE          0 {vdd*written}
+VFLOAT  FLOATING          0 {floating}
 
 XBUFPCH   PCH       PCH_SOURCE        VDD 0 sg13g2_buf_2
 XBUFWLER  WLE_ROW   WLE_ROW_SOURCE    VDD 0 sg13g2_buf_2
@@ -76,8 +83,8 @@ XWWLGATESN 0   WWLE_DELAYED 0   0   sg13_lv_nmos w=13.5u l=0.13u ; as XWLGATESN
 XWWLGATESP VDD WWLE_DELAYED VDD VDD sg13_lv_pmos w=7.50u l=0.13u ; as XWLGATESP
 XWLDRIVE   WL0_N  WL0  VDD 0 decoder_wl_driver
 XWWLDRIVE  WWL0_N WWL0 VDD 0 decoder_wwl_driver
-CW_WL0     WL0  0 6.9f
-CW_WWL0    WWL0 0 6.9f
+CW_WL0     WL0  0 13.8f
+CW_WWL0    WWL0 0 14.3f
 
 * ----------------------------------------------------------------------------
 * Loads of the other 15 columns
@@ -116,9 +123,11 @@ XCELL13 BL BR 0 0 VDD 0 st2_cell
 XCELL14 BL BR 0 0 VDD 0 st2_cell
 XCELL15 BL BR 0 0 VDD 0 st2_cell
 XPRE    BL BR PCH_N VDD precharge
-* wiring of the drawn array, largest extracted bitline (sram_array, C only)
-CW_BL   BL 0 9.8f
-CW_BR   BR 0 9.8f
+* wiring of the drawn array, largest extracted bitline (sram_array, C only,
+* word lines strapped), of it 0.91 fF between BL and BR of the column
+CW_BL   BL 0 10.0f
+CW_BR   BR 0 10.0f
+CW_BLBR BL BR 0.91f
 
 XWD     D WDE WDE_N BL BR VDD 0 write_driver
 XSA     BL BR SAE OUTP OUTN VDD 0 sense_amp
@@ -145,7 +154,7 @@ XREP12  RWWL VDD 0 replica_cell
 XREP13  RWWL VDD 0 replica_cell
 XREP14  RWWL VDD 0 replica_cell
 XREP15  RWWL VDD 0 replica_cell
-CW_RWWL RWWL 0 6.9f
+CW_RWWL RWWL 0 13.0f
 
 XPCH    PCH RWL_LOW PCH_N VDD 0 pch_driver
 XWDE    WDE_IN RWL_LOW WDE WDE_N VDD 0 wde_driver
@@ -159,20 +168,21 @@ CW_PCH_N PCH_N 0 9.8f
 * ----------------------------------------------------------------------------
 * Stored data
 * ----------------------------------------------------------------------------
-* Every cell of the column holds 0, so the read of the 1 written into row 0
-* sees the leakage of 15 cells on the bitline that must stay high. The output
-* latch starts at 0, so a read that fails leaves Q low.
-.ic v(xcell0.q)=0  v(xcell0.qb)={vdd}  v(xcell1.q)=0  v(xcell1.qb)={vdd}
-.ic v(xcell2.q)=0  v(xcell2.qb)={vdd}  v(xcell3.q)=0  v(xcell3.qb)={vdd}
-.ic v(xcell4.q)=0  v(xcell4.qb)={vdd}  v(xcell5.q)=0  v(xcell5.qb)={vdd}
-.ic v(xcell6.q)=0  v(xcell6.qb)={vdd}  v(xcell7.q)=0  v(xcell7.qb)={vdd}
-.ic v(xcell8.q)=0  v(xcell8.qb)={vdd}  v(xcell9.q)=0  v(xcell9.qb)={vdd}
-.ic v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)=0 v(xcell11.qb)={vdd}
-.ic v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)=0 v(xcell13.qb)={vdd}
-.ic v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)=0 v(xcell15.qb)={vdd}
-.ic v(xsr.state)=0 v(xsr.stateb)={vdd}
+* Every cell of the column holds the complement of the written value, so the
+* read sees the leakage of 15 cells on the bitline that must stay high. The
+* output latch starts at that complement, so a read that fails keeps Q there.
+.param held={vdd*(1-written)} flipped={vdd*written}
+.ic v(xcell0.q)={held}  v(xcell0.qb)={flipped}  v(xcell1.q)={held}  v(xcell1.qb)={flipped}
+.ic v(xcell2.q)={held}  v(xcell2.qb)={flipped}  v(xcell3.q)={held}  v(xcell3.qb)={flipped}
+.ic v(xcell4.q)={held}  v(xcell4.qb)={flipped}  v(xcell5.q)={held}  v(xcell5.qb)={flipped}
+.ic v(xcell6.q)={held}  v(xcell6.qb)={flipped}  v(xcell7.q)={held}  v(xcell7.qb)={flipped}
+.ic v(xcell8.q)={held}  v(xcell8.qb)={flipped}  v(xcell9.q)={held}  v(xcell9.qb)={flipped}
+.ic v(xcell10.q)={held} v(xcell10.qb)={flipped} v(xcell11.q)={held} v(xcell11.qb)={flipped}
+.ic v(xcell12.q)={held} v(xcell12.qb)={flipped} v(xcell13.q)={held} v(xcell13.qb)={flipped}
+.ic v(xcell14.q)={held} v(xcell14.qb)={flipped} v(xcell15.q)={held} v(xcell15.qb)={flipped}
+.ic v(xsr.state)={held} v(xsr.stateb)={flipped}
 
-.save v(VDD) v(BL) v(BR) v(SAE) v(OUTP) v(OUTN) v(Q) v(WL0)
+.save v(VDD) v(BL) v(BR) v(SAE) v(OUTP) v(OUTN) v(Q) v(WL0) v(D) v(FLOATING)
 
 .control
 set num_threads=1
@@ -184,7 +194,7 @@ set failed = 0
 * The run stops after the read, once WL0 is low, to connect the offset source.
 * The internal step is capped at 5 ns rather than at the print step, so the
 * quiet parts of the cycles take fewer points.
-stop when time > 41n
+stop when time > 42n
 tran 0.5n 91.5n 0 5n
 let supply = vecmax(v(vdd))
 let half = supply/2
@@ -196,28 +206,34 @@ let bl_at_sae = -1
 let br_at_sae = -1
 let q_end = -1
 let wl_low = -1
+let data_level = -1
+let floating_level = -1
 meas tran tsae when v(sae)=$&half td=26n rise=1
 if tsae > 0
   meas tran bl_at_sae find v(bl) at=$&tsae
   meas tran br_at_sae find v(br) at=$&tsae
 end
 meas tran q_end find v(q) at=39n
+meas tran data_level find v(d) at=10n
+meas tran floating_level find v(floating) at=10n
 meas tran wl_low when v(wl0)=0.05 td=39.5n fall=1
 if tsae < 0 or bl_at_sae < -0.5 or br_at_sae < -0.5
   echo error: SAE never rose in the read, or the bitlines were not found at it
   set failed = 1
 end
-if q_end < -0.5
-  echo error: Q was not found at the end of the read
+if q_end < -0.5 or data_level < -0.5 or floating_level < -0.5
+  echo error: Q, D or the floating setting was not found
   set failed = 1
 end
-if wl_low < 0 or wl_low > 41n
+if wl_low < 0 or wl_low > 42n
   echo error: WL0 was still high when the offset source was connected
   set failed = 1
 end
 let split = abs(bl_at_sae - br_at_sae)
 let common_level = supply - 0.05
-let wrong = q_end lt 0.8*supply
+let written_one = data_level gt half
+let float_lines = floating_level gt 0.5
+let wrong = written_one*(q_end lt 0.8*supply) + (1 - written_one)*(q_end gt 0.2*supply)
 set split_value = $&split
 set common_value = $&common_level
 set read_errors = $&wrong
@@ -267,9 +283,24 @@ while searching > 0
   if searching > 0
     let level_bl = $common_value + middle/2
     let level_br = $common_value - middle/2
+    if float_lines > 0
+      let level_bl = supply - 0.5*(abs(middle) - middle)
+      let level_br = supply - 0.5*(abs(middle) + middle)
+      alter @roffbl[resistance] = 1e3
+      alter @roffbr[resistance] = 1e3
+    end
     alter @voffbl[dc] = $&level_bl
     alter @voffbr[dc] = $&level_br
     delete all
+    if float_lines > 0
+*     set levels, then let the bitlines float 0.2 ns before SNE rises
+      let float_at = sample_at - 2.6e-9
+      stop when time > $&float_at
+      resume
+      alter @roffbl[resistance] = 1e12
+      alter @roffbr[resistance] = 1e12
+      delete all
+    end
     stop when time > $&stop_at
     resume
     let outn_end = -1

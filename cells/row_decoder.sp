@@ -11,7 +11,7 @@ XP OUT IN VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; 2x NMOS for equal edges
 .ends decoder_address_inverter
 
 .subckt decoder_predecode_nand2 A B OUT VDD VSS
-XNA OUT  A MID VSS sg13_lv_nmos w=0.80u l=0.13u  ; stack of 2, sized to pull down like the 1.0u inverter below
+XNA OUT  A MID VSS sg13_lv_nmos w=0.80u l=0.13u  ; stack of 2, about one 0.4u device, half the 1.0u inverter below that it drives
 XNB MID  B VSS VSS sg13_lv_nmos w=0.80u l=0.13u  ; stack of 2, as XNA
 XPA OUT  A VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; rise deselects the old row and must not lag the copied select edge
 XPB OUT  B VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; as XPA

@@ -13,7 +13,7 @@ and retention RAM of a microcontroller that lowers its core supply in sleep.
 
 One row holds one word, so there is no column multiplexer. A cycle controller, synthesised from SystemVerilog
 into the kit's standard cells, makes the precharge, word-line, write and sense enables from CLK and the
-strobes. The array and its precharge row are drawn (3,496 um2 with the replica and tie rows). The periphery is
+strobes. The array and its precharge row are drawn (3,540 um2 with the replica and tie rows). The periphery is
 given as transistor schematics.
 
 .. code-block:: text
@@ -190,9 +190,9 @@ unless stated.
      - kit's slow Liberty corner (1.08 V, 125 C)
      - OpenSTA on the routed controller, 5 % derate (section 6.6)
    * - input setup / hold at 0.9 V
-     - not characterized
-     - ss, sf, fs
-     - the kit has no Liberty below 1.08 V; every macro bench changes its inputs 7.5 ns before the CLK rise
+     - 1.19 / -0.17 ns
+     - ss, 0.9 V, -40 C, worst input (RD setup, RET hold)
+     - synthesized controller as kit-cell transistors, no clock tree (ctrl_setup_hold bench, section 6.6)
    * - RET
      - any time relative to CLK
      - synchronised by two flip-flops
@@ -419,9 +419,10 @@ The real-number SystemVerilog model (model/rawhide_model.sv) has the macro's pin
 contains the controller's RTL, so every rule of section 3 holds in it, and it models the core by its equations:
 the access time is the controller's read start plus the decode and word line, the bitline split to the sense
 threshold (set by the sense timer), the sense amplifier and the latch, each scaled in supply by an alpha-power
-law. A read below the read failure supply gives an unknown Q, and the stored data becomes unknown below the hold
-failure supply. Its parameters come from block simulations at each corner (scripts/characterize.py), which CI
-makes again at tt in the model_check bench. Its figures are given in the table below.
+law. A read below the read failure supply gives an unknown Q, a write below the write failure supply stores an
+unknown word, and the stored data becomes unknown below the hold failure supply. Its parameters come from block
+simulations at each corner (scripts/characterize.py), which CI makes again at tt and ss in the model_check
+bench. Its figures are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -438,17 +439,44 @@ makes again at tt in the model_check bench. Its figures are given in the table b
      - 5.82 ns
      - 8 ns (stretch row)
      - model, ss, 0.9 V, model_check bench at ss, CI run of a3287b4
-   * - read failure supply, nominal cell
-     - 82 mV
-     -
-     - model parameter, tt
-   * - hold failure supply, nominal cell
-     - 75 mV
-     -
-     - model parameter, tt
 
-The failure supplies are those of the nominal cell, whose butterflies keep an eye down to less than 0.1 V. They
-are not the macro's operating limits, which are set by the periphery and given in section 5.
+The model's failure supplies are the supplies at which the cell's read SNM, hold SNM and write margin, taken as
+mean less 4 sigma of 100 mismatch samples, reach zero. Below them the model returns an unknown read, loses every
+stored word, or stores an unknown word on a write. They are given in the table below (schematic cell, the
+characterize bench at each corner, ``make model-params`` on the sources of this datasheet, design notes 8.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure supply
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - read
+     - 0.212 V
+     - 0.216 V
+     - 0.241 V
+     - 0.284 V
+     - 0.274 V
+   * - hold (retention)
+     - 0.146 V
+     - 0.167 V
+     - 0.160 V
+     - 0.232 V
+     - 0.223 V
+   * - write
+     - 0.278 V
+     - 0.466 V
+     - 0.160 V
+     - 0.464 V
+     - 0.223 V
+
+A write is kept only where the cell also holds, so the write failure supply is never below the hold failure
+supply. The model also gives an unknown read below the highest fitted threshold of its read path (0.57 V at tt,
+0.64 V at ss), which comes from its fit between 0.9 V and 1.32 V. None of these is an operating limit of the
+macro, which is set by the periphery and given in section 5.
 
 6.6 Controller
 --------------
@@ -512,6 +540,36 @@ time in this datasheet, or the 0.5 ns reserve where that is larger.
 The routed netlist, with its clock tree and port buffers, took 0.57 ns more at ss in one run (design notes
 section 7.2), which the figures above leave out. With it, the slowest access (ss) would still be 1.6 ns inside
 the 8 ns limit.
+
+The controller's input setup and hold at the macro's 0.9 V corners are given in the table below, measured on
+the same synthesized netlist as kit-cell transistors by bisection of each input's edge against the CLK rise
+(``make ctrl-setup-hold``, the ctrl_setup_hold bench, run outside CI, design notes 7.4). A negative hold means
+that the input may change before the CLK rise. The netlist has no clock tree, and the routed clock (about
+0.3 ns at the slow Liberty corner) adds about that much to each hold and takes it from each setup.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - ss setup / hold
+     - sf setup / hold
+     - fs setup / hold
+   * - RD
+     - 1.19 / -0.75 ns
+     - 0.86 / -0.47 ns
+     - 0.75 / -0.47 ns
+   * - WR
+     - 1.05 / -0.94 ns
+     - 0.77 / -0.42 ns
+     - 0.66 / -0.48 ns
+   * - A[3:0], D[15:0]
+     - 0.92 / -0.44 ns
+     - 0.69 / -0.31 ns
+     - 0.55 / -0.39 ns
+   * - RET
+     - 0.34 / -0.17 ns
+     - 0.27 / -0.16 ns
+     - 0.20 / -0.17 ns
 
 6.7 Project figures
 -------------------
@@ -591,7 +649,10 @@ The drawn array is given in the table below.
      - 3.50 um x 3.065 um (10.73 um2)
      - layout
    * - array with replica, precharge and tie rows
-     - 3,496 um2
+     - 3,540 um2
+     - layout
+   * - word lines
+     - poly, strapped in Metal3 at both ends and in mid-array; RWWL labelled at both ends
      - layout
    * - DRC in the kit's deck
      - 0 errors

@@ -370,6 +370,128 @@ sense_timer_tb run with "there is no file build/gds/sram_array.gds", because sen
 replica row of the extracted array and the crossings and block targets did not build the layout. Both targets
 now depend on it, and the five sense_timer_tb runs then completed (section 5).
 
+1.28 Depth of the StrongARM output dip
+--------------------------------------
+
+The design review of the plan (R8) put the dip of both StrongARM outputs before one regenerates at about 0.3 V
+at ss, and the comment of cells/sr_latch.sp at 0.42 V. The sr_latch_tb bench at ss (``signoff sim
+benches/blocks/blocks.toml sr_latch_tb --corner ss``, schematic, kept bits read with a 20 mV split) gives a
+lowest losing output of 0.426 V on both sides (outp_dip and outn_dip), with the low-trip inverters of the
+latch peaking at 7.6 mV. The cell comment is right, and the review table now gives the measured figure. A
+smaller split lets both outputs fall further before one wins, and 20 mV is well under the splits that the
+sense-margin rows measure at SAE, so this is a deep case.
+
+1.29 Far end of RWWL as its own pin
+-----------------------------------
+
+RWWL_FAR was tried as a second port of sram_array on the far-end label of RWWL. With nothing between the two
+ports in the schematic, lvs reported "the ports RWWL and RWWL_FAR are shorted". A ptap1 between them passed,
+because the comparison takes a tie as a plain connection, but the schematic would then name a substrate tie that
+is not drawn, and ngspice would put the kit's 262.8 ohm tie resistor between the pins. It was not kept. RWWL is
+labelled at both ends as one port, and the detector is to be wired to the far label.
+
+1.30 Far-end strap contact on the supply strap
+----------------------------------------------
+
+The first far-end contact stacked Cont, Via1 and Via2 0.2 um past the last column, where its Metal2 landing
+touched the VSS strap. lvs reported every word line shorted to the substrate's net, and drc found the Metal1
+landing 0.14 um from the cell's MID link (M1.b). The poly contact was moved to 0.3 um past the column with
+Metal1 only, and the via stack beyond the VDD strap.
+
+1.31 Straps over their own poly
+-------------------------------
+
+With the WWL strap over its poly, 0.375 um from the WL strap, the extraction gave 8.8 fF between the two straps
+and 18.3 fF of wiring on WL5 against 6.1 fF unstrapped. The WWL strap was moved to 1.68 um from the WL straps on
+either side, which gives 13.8 fF.
+
+1.32 Line charge on the whole extracted array
+---------------------------------------------
+
+The charge of one word line was first measured on the whole extracted array at -40 C without the 1 Tohm shunt,
+and the run stalled (17 CPU-minutes, stopped), as in 1.8. One row of schematic cells with the shunt gave the gate
+charge in 10 s.
+
+1.33 Mismatch samples in one ngspice session
+--------------------------------------------
+
+A ``.control`` loop over seeds wrote its files with ``wrdata s$s_left.txt``, and ngspice read ``$s_left`` and
+``$s.txt`` as variable names ("no such variable"). The characterization now writes every sample's commands out
+in full. With ``set wr_vecnames`` in the butterfly sessions, scripts/snm.py refused the name line of each curve,
+so the names are set only in the write session. All 100 write samples then gave the same trip (sigma 0 mV),
+because the signoff header's ``.option seed=1`` is applied again at every ``reset`` and undid ``setseed``. The
+seed option is removed from the mismatch header, after which seeds 1 to 3 at tt and 0.9 V gave 260.383,
+273.500 and 262.358 mV, the figures of signoff's own samples 1 to 3 of read_snm.
+
+1.34 Write boundary outside the first grid
+------------------------------------------
+
+The first grid ran from 0.08 V to 0.48 V for every bench. At ss (-40 C) the write margin was still at or under
+zero at 0.48 V (10 seeds), and the run stopped. At ff (85 C) it was above zero at every supply down to 0.08 V,
+with a mean of 58.7 mV and a sigma of 6.4 mV at 0.08 V, because the cell no longer holds there. The write grid
+now reaches 0.72 V, a write margin that passes at the bottom of the grid is checked there with every seed, and
+``write_fail_v`` is bounded by the hold boundary. The slowest corner then took 9.25 CPU-minutes, close to its
+10, so the hold and write checks against the rows were dropped and the read and hold grids shortened (8.0
+CPU-minutes at ss).
+
+1.35 Precharge against write drive
+----------------------------------
+
+At the start of a write WDE came two stages after WDE_IN and the release of PCH_N three stages after PCH, and
+at its end WDE fell and PCH_N fell three stages after RWL_LOW each, so the write drivers and the precharge row
+conducted together at both edges (design review R24). The gap is taken from WDE at the threshold of the write
+driver's enable NMOS (W 1.0 um, L 0.13 um) and PCH_N at VDD less that of the precharge PMOS (W 0.6 um, L 0.20
+um), both vth_v of tables/mos_lv.csv at the corner's process and temperature. A negative gap is an overlap. The
+write_overlap_tb block bench drives PCH, WDE_IN and the other enables through 100 ohm and kit buffers, all
+switching at one instant, with RWL_LOW from the sense timer, the extracted array, the row decoder and 16
+columns. Each driver now waits two long-channel stages, WDE_IN in wde_driver (L 0.60 um) and RWL_LOW in
+pch_driver (L 0.70 um). The gaps are given in the table below (``signoff sim benches/blocks/blocks.toml
+write_overlap_tb --corner X -j 1``, extracted array, 6 to 12 CPU-minutes a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start, before
+     - start, after
+     - end, before
+     - end, after
+   * - ss, 0.9 V, -40 C
+     - -0.078 ns
+     - 0.544 ns
+     - -0.226 ns
+     - 0.378 ns
+   * - ff, 1.32 V, 85 C
+     - -0.082 ns
+     - 0.244 ns
+     - -0.125 ns
+     - 0.210 ns
+
+The crowbar current is bounded by the smaller of the array's supply current and the write drivers' ground
+current, in a write that flips no cell. At the end of a write it fell from 103 uA and 9.4 fC to 13 uA and
+4.6 fC at ss, and from 895 uA and 44 fC to 53 uA and 7.8 fC at ff, for 16 columns. At the start the same bound
+reads about 25 fC at ss before and after the change, which is the coupling of the falling bitline to the array
+supply, so the start crowbar is below what the bench resolves. The supply charge of the write cycle fell by 24
+fC at ff and rose by 14.5 fC at ss, where the new stages cost more than the overlap did. At ss the WDE set
+delay went from 0.37 to 1.00 ns (wde_driver_tb) and precharge-on from 0.48 to 1.11 ns (pch_driver_tb), while
+sense_timer_tb moved by less than 3 mV of split and 0.03 ns of every delay except the precharge gap, which rose
+from 1.41 to 2.06 ns. The smallest gap over both edges of every write is a project row on the pattern bench at
+every corner and at 0.9 V (``write_precharge_gap``, at least 0.1 ns, as the gap of R1).
+
+The crowbar bound was first taken over the whole 12 ns of each write, with cells flipping, and counted their
+supply current. Windows of 0.5 ns around the two crossings and a write that flips no cell removed that part.
+The cell delays were first taken from a separate sweep of the new stages, which gave 0.44 and 0.53 ns, and the
+block benches then measured 0.63 and 0.62 ns; the device comments give the bench figures.
+
+1.36 Sense-margin read stopped before WL0 fell
+----------------------------------------------
+
+With the strapped word-line loads in the sense-margin column (13.8 fF on WL0 against 6.9 fF), WL0 fell below
+50 mV at 40.97 to 41.04 ns, and the read part of the run stopped at 41 ns to connect the offset sources. Two of
+three samples at ss failed with "WL0 was still high when the offset source was connected" (``signoff sim
+signoff/rawhide.toml sense_margin --corner ss --samples 3``). The read now stops at 42 ns, still 1 ns before the
+first SNE pulse of the offset search, and samples 1 to 3 at ss, sf and fs then ran.
+
 2 Run time
 ==========
 
@@ -785,13 +907,108 @@ point and the step after it was 10 ps at most, so the sequences bench keeps the 
 after the start of each CLK edge of the pattern cut (attempt 8 in section 2.1) the late read went away, but the
 saving fell to 2 %, because the pattern bench has no long quiet stretch.
 
+2.4 Per-run limits and the order of the runs
+--------------------------------------------
+
+Two CI runs of commit 96b38ca on one 8-core machine left CI no margin. With the machine otherwise idle the eight
+pattern runs took 2,982 to 3,400 s of wall time, the slowest 3.3 minutes inside the bench's 60-minute per-run
+limit, and CI took 6,103 s (102 minutes, 661 CPU-minutes). With two more ngspice runs on the same cores every
+pattern run reached that limit and every pattern row was voided. The limit is wall-clock time, so a loaded
+machine voids a run that is merely slow.
+
+Each long bench now has a per-run limit of at least twice its wall time on an idle machine, in the table below.
+The other benches keep signoff's 30 minutes, at least five times their longest run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - longest run, idle machine
+     - per-run limit
+   * - pattern
+     - 57 min (ss, 3,400 s)
+     - 120 min
+   * - sequences
+     - 20 min (ss, 1,215 CPU-seconds, ``signoff sim signoff/rawhide.toml sequences --corner ss``)
+     - 60 min
+   * - model_check
+     - 7.2 min (tt, 10.3 CPU-minutes, with the characterization of section 8.2)
+     - 40 min
+   * - characterize (outside CI)
+     - 8.0 CPU-minutes at ss (section 8.2)
+     - 30 min
+
+signoff starts runs in the order of the rows, the locked rows first and then the configuration's own. In the
+idle run the two sequences runs started after the 300 sense-margin samples and ran alone on two of the eight
+cores for about 20 minutes. signoff/rawhide.toml now lists its rows with the long runs first: sequences,
+read_timing, model_check, ctrl_delay, then the rows on the pattern runs (already started by the locked rows) and
+the sense-margin samples last, so the short samples fill the cores behind the long runs. ``make check`` also
+starts signoff/rawhide_array.toml and signoff/rawhide_schematic.toml in the background beside the macro's
+configuration, prints their logs after it, and ends with the verdict of each configuration even when a step
+before failed. The fault reruns of signoff/rawhide.toml follow its other checks inside signoff, which the
+project cannot change; the longest is the model slip's model_check at tt.
+
+
+2.5 Sense margin on both read sides and on floating bitlines
+------------------------------------------------------------
+
+The sense-margin bench reads the 1 written into row 0 and finds the sense amplifier's offset with both
+bitlines held through 1 kohm, 50 mV below VDD. In a read the bitlines float from precharge, one stays near VDD
+and the read of a 0 is the other side. Two settings of the bench deck (``written`` and ``floating``, both left
+at the read of a 1 with held bitlines in the sign-off rows) let the same deck read a 0, with every other cell
+holding 1, and let the bitlines float from their set levels 0.2 ns before each SNE pulse, the higher one at
+VDD and the lower one below it by the tested difference. Cell 0 now starts from the complement of the written
+value, so the write always flips it. The bitline load now carries the extracted 0.91 fF between BL and BR of a
+column as a capacitor between them, out of the 9.8 fF of the largest extracted bitline (the 2.41 fF to the
+neighbouring column's bitline stays a load to ground).
+
+Each setting was run on samples 1 to 20 at ss, sf and fs (``signoff sim signoff/rawhide.toml sense_margin
+--corner ss,sf,fs --samples 20 --at written=W --at floating=F -j 2``, schematic column with the extracted wire
+loads of the array before its word lines were strapped, about 35 minutes of wall time for the four settings on
+two cores beside other runs). The bench now carries the strapped loads (section 3), which lower the split. The figures are
+given in the table below, as mean less 4 sigma of the margin over the 20 samples, and the sigma of the offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - margin ss
+     - margin sf
+     - margin fs
+     - offset sigma ss / sf / fs
+   * - read of 1, held bitlines (sign-off rows)
+     - 256.6 mV
+     - 254.0 mV
+     - 428.2 mV
+     - 13.1 / 14.0 / 13.8 mV
+   * - read of 1, floating bitlines
+     - 256.8 mV
+     - 253.7 mV
+     - 424.3 mV
+     - 14.1 / 13.9 / 14.6 mV
+   * - read of 0, held bitlines
+     - 275.6 mV
+     - 279.3 mV
+     - 454.3 mV
+     - 13.1 / 14.0 / 13.8 mV
+   * - read of 0, floating bitlines
+     - 274.5 mV
+     - 280.0 mV
+     - 454.4 mV
+     - 14.0 / 13.9 / 14.3 mV
+
+Floating bitlines moved the offset sigma by 1 mV at most and the margin by 4 mV at most, and the read of a 0
+has 19 to 26 mV more margin than the read of a 1, so the sign-off rows keep the read of a 1 with held bitlines,
+which is the smaller margin in every case. Each setting costs what the committed bench costs, so running both
+sides in CI would double the bench's 19 to 25 CPU-minutes a corner for no smaller figure.
+
 3 Drawn array
 =============
 
 layout/sram_array.py draws st2_half once and places it twice in st2_cell, the second copy mirrored about the
 cell centre, so the two halves match. The cell pitch is 3.50 um by 3.065 um (10.73 um2), and the array with
-its replica, precharge and tie rows covers 3,496 um2. Bitlines run on Metal2, word lines on poly and rails on
-Metal1. Q crosses to the other half on Metal2 and QB on Metal1, so the two storage nodes carry slightly
+its replica, precharge and tie rows covers 3,540 um2 (3,496 um2 before the word-line straps). Bitlines run on
+Metal2, word lines on poly strapped in Metal3, and rails on Metal1. Q crosses to the other half on Metal2 and QB on Metal1, so the two storage nodes carry slightly
 different wiring (1.11 fF against 1.02 fF at row 0, column 0). From the bottom the rows are the precharge row,
 a tie row, rows 0 to 7, a tie row, rows 8 to 15, the replica row and a tie row, with odd rows mirrored. The
 replica cells use the same half with their inputs tied to the rails and their bitline stubs tied to VDD and
@@ -821,11 +1038,85 @@ signoff/rawhide.toml sequences --corner ff`` simulated.
      - 6.4 fF
 
 The bitlines carry three times the estimate, because Metal2 runs beside the neighbouring column's bitline over
-its whole length. The word lines are unstrapped poly, whose resistance the capacitance-only extraction leaves
-out. At the kit's 7 ohm a square, a WL 0.13 um wide over 56 um is about 3 kohm and a WWL 0.20 um wide about
-2 kohm, so the distributed delay (0.38 RC) is about 20 ps for a WL and 30 ps for a WWL with its 31 fF of AX
-gates, against the 1 ns given to the row driver and word line. The replica row has the same poly, so it tracks
-this delay as well.
+its whole length.
+
+Every WL, WWL and RWWL is strapped in Metal3 and contacted to its poly at the decoder-side pad, once in
+mid-array and just past the last column (design review R20). The WL strap runs over its poly. The WWL and RWWL
+straps run 1.68 um from the WL straps on either side, because over their own poly they lay 0.375 um from the WL
+strap and coupled 8.8 fF into it (1.31). Each contact is a stack of Cont, Via1 and Via2. The mid-array contact of
+WL sits at the centre of column 7, and that of WWL and RWWL at the centre of column 8, below its poly and clear
+of the PMOS. At the far end the poly contact is carried on Metal1 under the supply straps to a via stack beyond
+them (1.30), which widens the array to 3,540 um2. RWWL is labelled at both ends as one port (1.29), and the sense
+timer's detector is to be wired to the far label when the control blocks are drawn.
+
+The extracted wiring of the strapped array, capacitance only, is given in the table below against the array
+without straps (``signoff extract signoff/rawhide_array.toml sram_array``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - without straps
+     - strapped
+   * - BL, BR
+     - 8.7 to 9.8 fF
+     - 9.9 to 10.9 fF
+   * - WL
+     - 6.0 to 6.4 fF
+     - 11.8 to 13.8 fF
+   * - WWL
+     - 6.8 to 6.9 fF
+     - 14.3 fF
+   * - RWWL
+     - 6.7 fF
+     - 13.0 fF
+
+Most of the added load is coupling between neighbouring straps. The far-end lag to 90 % was computed on an RC
+ladder of 0.25 um sections driven by a step at the decoder-side pad. The poly is 7.0 ohm a square (rsil,
+typical, from the kit's ngspice resistor corners). Metal3 is 88 mohm a square, and a Cont, Via1 and Via2 are 15,
+9 and 9 ohm (typical values of the kit's Magic extraction rules). The line capacitance is the extracted wiring
+of the worst row plus the gate charge of one row at ss (WL 5.6 fF, WWL 13.1 fF, RWWL 15.9 fF, from a one-row
+schematic deck at 0.9 V and -40 C with 1 Tohm shunts, 1.32). The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - poly resistance
+     - capacitance without and with strap
+     - far-end lag without strap
+     - far-end lag with strap
+     - slowest cell with strap
+   * - WL
+     - 3,042 ohm
+     - 11.9 and 19.3 fF
+     - 38.1 ps
+     - 1.9 ps
+     - 3.8 ps
+   * - WWL
+     - 1,987 ohm
+     - 20.0 and 27.4 fF
+     - 42.1 ps
+     - 2.6 ps
+     - 4.1 ps
+   * - RWWL
+     - 1,987 ohm
+     - 22.7 and 28.9 fF
+     - 47.8 ps
+     - 2.9 ps
+     - 4.6 ps
+
+With the worst-case sheet resistance at 85 C (7.98 ohm a square, 3,100 ppm/K) and the high contact values (20
+ohm) the slowest cell lags by 7.0 ps at most, under the 10 ps target. The closed form 1.02 RC agrees with the
+ladder without strap to 4 %. The plan's 74 ps for WWL assumed 38 fF of load. The gate charge measured on one row
+gives 20 fF, so about 42 ps.
+
+The added load slows the read. In sense_timer_tb at ss (``make block BENCH=sense_timer_tb CORNER=ss``, extracted
+array, the strap alone on the committed cells) WL5 rises 83 ps later, SAE 50 ps later and the split at SAE falls
+from 491 mV to 451 mV, against the 5 to 9 mV that the plan expected from 5.6 fF a strap. RWL_LOW comes 183 ps
+later after WLE falls, so the precharge gap grows from 1.32 ns to 1.41 ns. read_timing at ss rose from 5.83 ns
+to 5.87 ns at -40 C and from 5.15 ns to 5.17 ns at 85 C, with no bit error (``signoff sim signoff/rawhide.toml
+read_timing --corner ss``).
 
 4 Leakage budget
 ================
@@ -1274,6 +1565,57 @@ The routed netlist of the flow would add about 0.57 ns at ss (section 7.2), whic
 read start is taken from the synthesized netlist. With both, the slowest read access at ss would still be
 about 1.5 ns inside the specification's 8 ns (4.30 ns CLK to Q in the CI run of 02d864d, plus 1.61 and 0.57 ns).
 
+7.4 Input setup and hold at 0.9 V
+---------------------------------
+
+scripts/ctrl_setup_hold.py synthesizes the controller with the flow's Yosys step and simulates four copies of
+its gate netlist as kit-cell transistors at the corner (the ``ctrl_setup_hold`` bench of
+benches/blocks/blocks.toml, ``make ctrl-setup-hold``, outside CI). The copies test A and D with WR held high, WR
+alone, RD alone and RET alone, with every input through 50 ohm with 100 ps edges and every output into a kit
+sg13g2_buf_2. The registered value is read 10 ns after the CLK rise on a_q, d_q, WDE and SNE, and on PCH one
+edge later for RET, and counts only above 80 % or below 20 % of VDD. Each round toggles every tested input once
+a cycle for four cycles, with a setup and a hold edge for each value, and all pins of a class must pass. Nine
+rounds bisect each edge from 4 ns either side of CLK to 15.6 ps, at reltol 1e-3. The setup and the hold of a
+class are the worse of its two values, and are given in the table below (``signoff sim
+benches/blocks/blocks.toml ctrl_setup_hold --corner X -j 1``, 23 to 26 CPU-minutes a corner). A negative hold
+means that the input may change before the CLK rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - ss setup / hold
+     - sf setup / hold
+     - fs setup / hold
+   * - RD
+     - 1.19 / -0.75 ns
+     - 0.86 / -0.47 ns
+     - 0.75 / -0.47 ns
+   * - WR
+     - 1.05 / -0.94 ns
+     - 0.77 / -0.42 ns
+     - 0.66 / -0.48 ns
+   * - A[3:0]
+     - 0.92 / -0.44 ns
+     - 0.69 / -0.31 ns
+     - 0.55 / -0.39 ns
+   * - D[15:0]
+     - 0.92 / -0.44 ns
+     - 0.69 / -0.31 ns
+     - 0.55 / -0.39 ns
+   * - RET
+     - 0.34 / -0.17 ns
+     - 0.27 / -0.16 ns
+     - 0.20 / -0.17 ns
+
+A rising input sets every class figure except RET at fs. The synthesized netlist has no clock tree, so the
+routed controller, whose clock passes two buffers first, needs about 0.3 ns more hold and less setup. The first
+cut bisected every input bit four times at reltol 1e-4 and took 373 CPU-seconds a round, about three CPU-hours
+for the three corners. One edge time for each class, reltol 1e-3 as in the macro benches and nine rounds
+brought a round to 155 to 175 s. The deck first read the process and temperature from the environment, which
+ngspice does not expand in a control section, and now reads the kit parameter of the process and the
+temperature through two B-sources.
+
 8 Real-number model
 ===================
 
@@ -1298,22 +1640,23 @@ The model's behaviour is given in the table below.
      - Q is 0000 and every word unknown. The transistor SR latches and cells power up at random, so an
        unknown Q after reset means a fault.
    * - write (WWLE rises)
-     - the word at the registered address takes the registered data
+     - the word at the registered address takes the registered data, or becomes unknown when VDD is below
+       ``write_fail_v``
    * - read (SNE rises)
      - Q takes the word at the registered address ``access(vdd)`` after the CLK rise, and holds it until the
        next read
    * - read below ``read_fail_v`` or below a stage threshold
-     - Q becomes unknown at once
+     - Q becomes unknown at once, and the stored word is kept
    * - VDD below ``hold_fail_v``, at any time
      - every stored word becomes unknown; Q keeps its value
 
-The access time is the controller's share plus five stages, each scaled in supply by the alpha-power law from
-its delay at the reference supply Vref = 1.2 V:
+The access time is the controller's share, the fixed delay of the cosimulation's output bridge and five
+stages, each scaled in supply by the alpha-power law from its delay at the reference supply Vref = 1.2 V:
 
 .. math::
 
    t_{access}(V) = \max\left(t_{reserve},\; t_{ctrl}(V_c)\,
-   \frac{V / (V - V_{t,c})^{\alpha_c}}{V_c / (V_c - V_{t,c})^{\alpha_c}}\right)
+   \frac{V / (V - V_{t,c})^{\alpha_c}}{V_c / (V_c - V_{t,c})^{\alpha_c}}\right) + t_{bridge}
    + \sum_s t_s(V_{ref})\,
    \frac{V / (V - V_{t,s})^{\alpha_s}}{V_{ref} / (V_{ref} - V_{t,s})^{\alpha_s}}
 
@@ -1335,9 +1678,12 @@ taken for every corner: 0.47 V and 1.85. At ff it gives 0.94 ns at 0.9 V against
    * - controller
      - CLK at the controller, ``controller_ns`` at ``controller_v``, at least ``controller_reserve_ns``
      - the last leading enable edge of a read
-   * - enable
+   * - bridge (``bridge_ns``, fixed)
      - CLK at the pin
-     - WLE at the core, through the cosimulated controller, its bridges and kit buffer
+     - the WLE buffer's input, driven by the cosimulation's output bridge
+   * - enable
+     - the WLE buffer's input
+     - WLE at the core, through the kit buffer
    * - decode
      - WLE
      - the selected WL
@@ -1363,16 +1709,94 @@ itself (the cosimulated controller, the extracted array, row decoder, sense time
 drivers, 16 write drivers, sense amplifiers and SR latches, and one standard-cell input on each Q) and does
 not use rawhide_core. It reads row 10, holding A5C3, once at 0.9, 1.0, 1.1, 1.2 and 1.32 V and at the corner's
 own supply, with every latch holding the complement so that each bit moves. Each stage is fitted to the
-alpha-power law by least squares on the relative error, and the fit must stay within 5 % at every supply. The
-read and hold failure supplies are where the nominal read and hold butterflies (the SNM benches' two halves,
-hold with the bitlines at VDD and at VSS) lose their eye. They are swept from 0.05 V to 0.80 V in 10 mV steps,
-and the boundary is interpolated at 1 mV of margin above the highest supply with a closed eye. The bench
+alpha-power law by least squares on the relative error, and the fit must stay within 5 % at every supply. The bench
 ``characterize`` (no row) runs it alone, and ``make model-params`` writes build/model/rawhide_CORNER.params for
 each corner and copies the tt file to model/rawhide_tt.params.
 
-The parameters at tt and ss are given in the table below (``signoff sim signoff/rawhide.toml model_check
---corner tt`` and ``--corner ss``, extracted array and schematic periphery). The largest fit residual was
-0.22 % at tt.
+The read, hold and write failure supplies are statistical (design review R21). Each is the supply at which the
+mean less 4 sigma of 100 mismatch samples of the read SNM, hold SNM or write margin reaches zero. The samples
+are drawn as signoff draws those of the rows. The corner's header is switched to the mismatch section of every
+model library that has one, its seed option is dropped, and each sample sets its seed (1 to 100) with
+``setseed`` before ``alterparam vdd`` and ``reset`` parse the deck again. The circuits and analyses are those of
+the benches read_snm.sp, hold_snm.sp and write_margin.sp, and the SNM is taken with scripts/snm.py. A closed
+butterfly scores 0 mV, and so does a write that never flips the cell. One ngspice session runs every sample of
+a bench at all of its supplies. Seeds 1 to 10 on a coarse grid in 40 mV steps (0.08 V to 0.48 V for read and
+hold, to 0.72 V for write) place each boundary. All 100 seeds then run at three supplies 20 mV apart around it,
+and three steps lower or higher until a failing supply has a passing one above it (three rounds at most). The
+boundary is interpolated linearly between the highest failing supply and the next one above it.
+
+A write is kept only where the cell also holds, so ``write_fail_v`` is the higher of the write and hold
+boundaries. At ff and fs (85 C) the write margin stays positive with all 100 seeds at 0.08 V, below the hold
+boundary, because a cell that no longer holds has no state to defend against the write. There
+``write_fail_v`` is the hold boundary.
+
+The read session also runs the read_snm rows' supply of 0.9 V, and its mean and sigma match those of the rows
+(CI run of a3287b4) at every corner: 266.33 and 10.94 mV at tt, 269.45 and 11.06 mV at ss, 254.65 and 11.13 mV
+at ff, 246.99 and 11.61 mV at sf, and 259.27 and 12.51 mV at fs. An earlier cut of the characterization also
+ran the hold and write rows' supplies, and gave 304.71 and 5.57 mV (hold, 0.7 V) and 432.88 and 16.35 mV
+(write, 0.9 V) at tt, and 307.81 and 7.50 mV and 349.83 and 16.74 mV at ss, again the rows' figures. Those two
+points were then dropped to keep the slowest corner inside 10 CPU-minutes.
+
+The failure supplies at every corner are given in the table below (``make -j4 model-params``, which runs ``signoff sim signoff/rawhide.toml characterize --corner X``
+at each corner, on the sources committed with this table, schematic cell). The nominal
+cell's butterflies, which the first cut used, lost their eye at 82 mV (read) and 75 mV (hold) at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read_fail_v
+     - hold_fail_v
+     - write_fail_v
+     - write margin boundary
+     - CPU of the characterization
+   * - tt, 1.2 V, 27 C
+     - 0.212 V
+     - 0.146 V
+     - 0.278 V
+     - 0.278 V
+     - 7.4 min
+   * - ss, 0.9 V, -40 C
+     - 0.216 V
+     - 0.167 V
+     - 0.466 V
+     - 0.466 V
+     - 8.0 min
+   * - ff, 1.32 V, 85 C
+     - 0.241 V
+     - 0.160 V
+     - 0.160 V
+     - below 0.08 V
+     - 6.5 min
+   * - sf, 0.9 V, -40 C
+     - 0.284 V
+     - 0.232 V
+     - 0.464 V
+     - 0.464 V
+     - 8.0 min
+   * - fs, 0.9 V, 85 C
+     - 0.274 V
+     - 0.223 V
+     - 0.223 V
+     - below 0.08 V
+     - 6.2 min
+
+The CPU column is the characterization's own ``cpu_minutes`` (ngspice's rusage of every run it makes), inside
+the 10 CPU-minutes a corner. A retention supply of 0.3 V keeps the data at every corner, and the highest hold
+boundary is 0.232 V at sf.
+
+The enable stage is timed from the WLE buffer's input, which the controller's output bridge drives with its
+fixed 100 ps edge through 100 ohm. The bridge itself, from CLK at the pin to that input, is carried as
+``bridge_ns``: 81.3 ps at tt, with a spread of 0.06 ps over the five supplies, and 81.2 to 81.3 ps at every
+corner. Its fit then gives Vt 0.571 V and alpha 1.32 at tt (0.61 V and 0.87 with the bridge inside it), and
+0.641, 0.460, 0.606 and 0.544 V at ss, ff, sf and fs. The enable stage still has the highest fitted threshold
+at every corner (split follows at 0.55 V at tt), so the model's read cut-off moves only from 0.61 V to 0.57 V
+at tt and from 0.68 V to 0.64 V at ss. That cut-off lies far above the statistical read boundary. It comes from
+fitting Vt and alpha, which trade against each other, on supplies from 0.9 V to 1.32 V only, and is an
+extrapolation rather than a property of the circuit.
+
+The parameters at tt and ss are given in the table below (the same ``make -j4 model-params`` run, extracted
+array and schematic periphery). The largest fit residual was 0.19 % at tt and 0.59 % at ss.
 
 .. list-table::
    :header-rows: 1
@@ -1382,46 +1806,54 @@ The parameters at tt and ss are given in the table below (``signoff sim signoff/
      - tt, Vt / alpha
      - ss, delay at 1.2 V
      - ss, Vt / alpha
-   * - enable
-     - 0.161 ns
-     - 0.61 V / 0.87
-     - 0.174 ns
-     - 0.68 V / 0.86
-   * - decode
-     - 0.460 ns
-     - 0.53 V / 1.76
-     - 0.545 ns
-     - 0.59 V / 1.83
-   * - split
-     - 0.355 ns
-     - 0.54 V / 1.65
-     - 0.414 ns
-     - 0.61 V / 1.74
-   * - sense
-     - 0.191 ns
-     - 0.46 V / 1.72
-     - 0.211 ns
-     - 0.57 V / 1.70
-   * - latch
-     - 0.291 ns
-     - 0.50 V / 1.90
-     - 0.360 ns
-     - 0.59 V / 2.00
-   * - read failure supply
-     - 82 mV
+   * - bridge (fixed)
+     - 0.081 ns
      -
-     - 86 mV
+     - 0.081 ns
+     -
+   * - enable
+     - 0.082 ns
+     - 0.57 V / 1.32
+     - 0.095 ns
+     - 0.64 V / 1.34
+   * - decode
+     - 0.457 ns
+     - 0.52 V / 1.75
+     - 0.538 ns
+     - 0.60 V / 1.80
+   * - split
+     - 0.351 ns
+     - 0.55 V / 1.64
+     - 0.413 ns
+     - 0.60 V / 1.77
+   * - sense
+     - 0.189 ns
+     - 0.47 V / 1.70
+     - 0.209 ns
+     - 0.55 V / 1.73
+   * - latch
+     - 0.290 ns
+     - 0.52 V / 1.84
+     - 0.358 ns
+     - 0.60 V / 1.94
+   * - read failure supply
+     - 0.212 V
+     -
+     - 0.216 V
      -
    * - hold failure supply
-     - 75 mV
+     - 0.146 V
      -
-     - 82 mV
+     - 0.167 V
+     -
+   * - write failure supply
+     - 0.278 V
+     -
+     - 0.466 V
      -
 
-The enable stage contains the bridges' fixed 100 ps edges, so its fit gives an alpha below 1 and a high Vt.
-The fitted thresholds also bound the model: below the highest stage Vt (0.61 V at tt, 0.68 V at ss) the model
-gives an unknown read, although the nominal butterflies keep their eye down to about 0.09 V. The model is
-fitted from 0.9 V to 1.32 V and is an extrapolation outside that range.
+Below the highest fitted stage Vt (0.57 V at tt, 0.64 V at ss) the model also gives an unknown read. The model
+is fitted from 0.9 V to 1.32 V and is an extrapolation outside that range.
 
 8.3 Model against transistors
 -----------------------------

@@ -8,8 +8,10 @@ rawhide-store design review findings
 The plan of the macro was read against the specification before design work started, looking for cases that
 break it at the worst corner with real loads. A second reading of the plan and the specification added three
 cases (C1 to C3). The macro as first landed, every block as first-cut transistors, was then read again with its
-CI run on a fresh clone, which added R13 to R18. R19 came from the controller testbench. Each finding below names its failing case, its severity, the fix taken into the design and the
-bench or run that covers it. Severity is serious (a wrong bit or a broken row), moderate (a hole in the checks
+CI run on a fresh clone, which added R13 to R18. R19 came from the controller testbench. The signed-off macro
+(every row met, the array drawn and extracted, the model, the controller's bench and flow, the datasheet) was
+read once more, which added R20 to R28. Each finding below names its failing case, its severity, the fix taken
+into the design and the bench or run that covers it. Severity is serious (a wrong bit or a broken row), moderate (a hole in the checks
 that could hide a serious fault) or minor.
 
 2 Findings
@@ -81,8 +83,9 @@ The table below lists every finding.
      - A project bench runs one read at ss at -40 C and 85 C against 8 ns.
      - read_timing rows
    * - R8
-     - Read at ss, -40 C, 0.9 V. Both StrongARM outputs dip to about 0.3 V before regenerating, below a NAND2
-       trip point, so a kept bit glitches on Q.
+     - Read at ss, -40 C, 0.9 V. Both StrongARM outputs dip before one regenerates, below a NAND2 trip point,
+       so a kept bit glitches on Q. The review estimated the dip at about 0.3 V. The sr_latch_tb bench at ss
+       gives 0.43 V with a 20 mV split (design notes 1.28), as cells/sr_latch.sp states.
      - minor
      - The SR latch takes the outputs through low-trip inverters. Access is timed on expected transitions.
      - row ``q_transitions``; pattern prints ``kept_q_dip_mv``
@@ -194,6 +197,81 @@ The table below lists every finding.
        synchroniser as ready returns. The datasheet and README state that RST_N should stay high in
        retention.
      - none; the controller testbench does not flag it
+   * - R20
+     - WL, WWL and RWWL are silicided poly across 56 um (about 3 kohm and 2 kohm), driven from one end, and the
+       capacitance-only extraction makes near and far end one node, so the precharge-gap rows and the sense
+       timer's detector claim the far end but see the near end.
+     - moderate
+     - Every word line is strapped in Metal3 with contacts at both ends and in mid-array. The far-end lag
+       computed from the kit's sheet resistances and the extracted capacitance fell from 38 to 48 ps to under
+       3 ps (7 ps with worst-case resistance at 85 C). RWWL is labelled at its far end too, as the same port,
+       because lvs takes no two port names on one net; the detector is to be wired to the far label when the
+       control blocks are drawn.
+     - design notes section 3 (lag before and after); rawhide_array drc and lvs; precharge-gap rows on the
+       strapped array
+   * - R21
+     - The model's read and hold failure supplies (82 and 75 mV at tt) were where the butterflies of nominal
+       devices close, its read cut-off in practice was the fitted threshold of the enable stage (0.61 V),
+       shaped by the bridges' 100 ps edges, and it had no write boundary. A user lowering VDD to 0.3 V in
+       retention was told that the data is kept.
+     - serious
+     - The read, hold and write failure supplies are the supplies at which mean less 4 sigma of 100 mismatch
+       samples reaches zero, drawn with the rows' seeds on the rows' benches at each corner. A write below
+       ``write_fail_v`` stores an unknown word. The enable stage is fitted from the WLE buffer's input, and
+       the bridge's fixed 81 ps is carried apart.
+     - characterize and model_check benches (rows ``model_read_fail``, ``model_hold_fail``,
+       ``model_write_fail`` at tt and ss); tests/cases/model_boundary_tb.sv through tests/test_model.py
+   * - R22
+     - The datasheet's shortest access time at ff was the slowest bit at ff. An integrator closing hold on Q
+       needs the earliest Q change after CLK.
+     - moderate
+     - pattern_check prints the earliest expected Q crossing over every read and bit (``clk_to_q_min_ns``),
+       and the datasheet gives it as the output hold at each corner.
+     - rows ``q_hold`` and ``q_hold_0v9`` (recorded); tests/test_pattern_check.py
+   * - R23
+     - The specification's own-script measurement of LU.b and the wide-metal spacing was declined in this
+       table but missing from the pending list.
+     - minor
+     - Listed in signoff/pending under ``kit_rule_script`` with the reason (section 3).
+     - signoff/pending
+   * - R24
+     - At the start of a write WDE came two stages after its input and the release of PCH_N three stages after
+       PCH, and at the end WDE fell after PCH_N turned on, so the precharge devices and the write drivers
+       conducted together: 0.08 ns at the start at ss and ff, 0.23 ns (ss) and 0.13 ns (ff) at the end, with up
+       to 895 uA for 16 columns at ff (PCH_N below VDD less the precharge PMOS threshold while WDE is above the
+       enable NMOS threshold).
+     - moderate
+     - The write enable driver waits two long-channel stages before it sets WDE, and the precharge driver
+       waits two before it turns precharge back on. The gaps are now 0.54 and 0.38 ns at ss and 0.24 and
+       0.21 ns at ff (design notes 1.35).
+     - rows ``write_precharge_gap`` and ``write_precharge_gap_0v9`` on the pattern bench, every corner;
+       write_overlap_tb block bench (gap and crowbar current at ss and ff)
+   * - R25
+     - The sense-margin offset was found with both bitlines held through 1 kohm at VDD less 50 mV, on the read
+       of a 1 only, and without the extracted coupling between BL and BR.
+     - minor
+     - Both read sides and floating bitlines were measured on 20 samples at ss, sf and fs. Floating moved the
+       margin by 4 mV at most, and the read of a 0 has more margin, so the rows keep the read of a 1 with held
+       bitlines. The 0.91 fF between BL and BR is in the column load.
+     - sense_margin rows; design notes 2.5
+   * - R26
+     - The StrongARM output dip was 0.42 V at ss in cells/sr_latch.sp and about 0.3 V in R8.
+     - minor
+     - Measured at 0.43 V (sr_latch_tb at ss, 20 mV split); R8 is corrected.
+     - design notes 1.28
+   * - R27
+     - The sizing comment of the predecode NAND2 called it as strong as the 1.0 um inverter, but two 0.8 um
+       devices in series are about one 0.4 um device.
+     - minor
+     - The comment is corrected. The sizing is kept, because the decoder meets its rows with it (precharge
+       gap and unselected word lines at every corner).
+     - cells/row_decoder.sp
+   * - R28
+     - The controller's input setup and hold at 0.9 V were not characterized.
+     - minor
+     - Measured on the synthesized controller as kit-cell transistors at ss, sf and fs by bisection of each
+       input's edge against CLK (design notes 7.4).
+     - ctrl_setup_hold block bench, a make target outside CI; datasheet section 4
 
 3 Kit rules measured by the project
 ===================================

@@ -2,7 +2,7 @@
 # ============================================================================
 # sram_array.py  Draws the 16 x 16 ST-2 array in SG13G2
 # ============================================================================
-"""Write build/gds/sram_array.gds: bitcells, replica row, precharge row and ties."""
+"""Write build/gds/sram_array.gds: bitcells, replica row, precharge row, ties and word-line straps."""
 
 import argparse
 import math
@@ -23,6 +23,8 @@ METAL1   = (8, 0)
 PSD      = (14, 0)
 VIA1     = (19, 0)
 METAL2   = (10, 0)
+VIA2     = (29, 0)
+METAL3   = (30, 0)
 NWELL    = (31, 0)
 TEXT_M1  = (8, 25)
 TEXT_M2  = (10, 25)
@@ -42,6 +44,21 @@ VIA              = 0.19
 BITLINE_X        = 0.56
 BITLINE_WIDTH    = 0.20
 BITLINE_VIA_Y    = 0.825
+
+# Word lines and their Metal3 straps, in cell coordinates. The WWL strap runs
+# 1.68 um from the WL straps on either side, because over its own poly it lay
+# 0.375 um from the WL strap and added 8.8 fF of coupling to both lines. The
+# WWL contact in mid-array sits below its poly, clear of the PMOS and of the
+# Metal1 OUT link at y = 1.33.
+WL_Y             = 0.54
+WWL_Y            = 1.115
+WWL_STRAP_Y      = 2.22
+WWL_CONTACT_Y    = 0.98
+STRAP_WIDTH      = 0.20
+
+# Far-end contacts, from the array's right edge
+FAR_CONTACT_X    = 0.30           # poly to Metal1, before the supply straps
+FAR_STACK_X      = 3.30           # Via1 and Via2, beyond them
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -223,6 +240,43 @@ def word_line_pad(cell, name, y):
     label(cell, TEXT_M1, name, -0.50, y)
 
 
+def poly_contact(cell, x, y):
+    square(cell, GATPOLY, x, y, 0.30)
+    square(cell, CONT, x, y, CONTACT)
+    square(cell, METAL1, x, y, 0.30)
+
+
+def via_stack(cell, x, y, y_strap):
+    """Metal1 to Metal3, Via1 under Via2, and a Metal3 riser to the strap."""
+    square(cell, METAL1, x, y, 0.30)
+    square(cell, VIA1, x, y, VIA)
+    rect(cell, METAL2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+    square(cell, VIA2, x, y, VIA)
+    rect(cell, METAL3, x - 0.145, min(y, y_strap) - 0.10, x + 0.145, max(y, y_strap) + 0.10)
+
+
+def strapped_line(cell, name, y_line, y_strap, y_middle, x_middle, poly_width):
+    """Decoder-side pad, a Metal3 strap, and contacts in mid-array and at the far end.
+
+    The far end's poly contact sits just past the last column, and Metal1
+    carries it under the supply straps to the Via2 stack beyond them,
+    because the Metal2 straps leave no room for a via landing in between.
+    """
+    width = COLUMNS * CELL_WIDTH
+    word_line_pad(cell, name, y_line)
+    via_stack(cell, -0.50, y_line, y_strap)
+    poly_contact(cell, x_middle, y_middle)
+    via_stack(cell, x_middle, y_middle, y_strap)
+
+    x_far, x_stack = width + FAR_CONTACT_X, width + FAR_STACK_X
+    rect(cell, GATPOLY, width, y_line - poly_width / 2, x_far, y_line + poly_width / 2)
+    poly_contact(cell, x_far, y_line)
+    rect(cell, METAL1, x_far, y_line - 0.10, x_stack, y_line + 0.10)
+    via_stack(cell, x_stack, y_line, y_strap)
+    rect(cell, METAL3, -0.65, y_strap - STRAP_WIDTH / 2, x_stack + 0.15, y_strap + STRAP_WIDTH / 2)
+    return x_stack
+
+
 def rail_to_strap(cell, y, x_strap):
     """Metal1 rail extended to a strap with two vias."""
     rect(cell, METAL1, COLUMNS * CELL_WIDTH, y - 0.105, x_strap + 1.0, y + 0.105)
@@ -242,6 +296,8 @@ def sram_array():
     width = COLUMNS * CELL_WIDTH
     vss_strap = width + 0.40
     vdd_strap = width + 1.80
+    wl_middle = (COLUMNS // 2 - 1) * CELL_WIDTH + HALF_WIDTH
+    wwl_middle = wl_middle + CELL_WIDTH
     vss_rails, vdd_rails = [], []
 
     # Precharge row
@@ -287,17 +343,20 @@ def sram_array():
         vss_rails.append(local(2.81))
 
         if row == ROWS:
-            word_line_pad(top, "RWWL", local(1.115))
+            # RWWL is labelled at both ends, so that the detector can take the far one.
+            # It stays one port, because lvs refuses two port names on one net.
+            x_far = strapped_line(top, "RWWL", local(WWL_Y), local(WWL_STRAP_Y), local(WWL_CONTACT_Y), wwl_middle, 0.20)
+            label(top, TEXT_M1, "RWWL", x_far, local(WWL_Y))
 
             # Replica WL held at VSS through the far end
-            rect(top, GATPOLY, width, local(0.54) - 0.065, vss_strap + 0.25, local(0.54) + 0.065)
-            square(top, GATPOLY, vss_strap + 0.25, local(0.54), 0.30)
-            square(top, CONT, vss_strap + 0.25, local(0.54), CONTACT)
-            square(top, METAL1, vss_strap + 0.25, local(0.54), 0.30)
-            square(top, VIA1, vss_strap + 0.25, local(0.54), VIA)
+            rect(top, GATPOLY, width, local(WL_Y) - 0.065, vss_strap + 0.25, local(WL_Y) + 0.065)
+            square(top, GATPOLY, vss_strap + 0.25, local(WL_Y), 0.30)
+            square(top, CONT, vss_strap + 0.25, local(WL_Y), CONTACT)
+            square(top, METAL1, vss_strap + 0.25, local(WL_Y), 0.30)
+            square(top, VIA1, vss_strap + 0.25, local(WL_Y), VIA)
         else:
-            word_line_pad(top, f"WL{row}", local(0.54))
-            word_line_pad(top, f"WWL{row}", local(1.115))
+            strapped_line(top, f"WL{row}", local(WL_Y), local(WL_Y), local(WL_Y), wl_middle, 0.13)
+            strapped_line(top, f"WWL{row}", local(WWL_Y), local(WWL_STRAP_Y), local(WWL_CONTACT_Y), wwl_middle, 0.20)
 
     # Bitlines on Metal2, from the precharge row to the last row
     bitline_top = row_origin[ROWS - 1] + CELL_HEIGHT - BITLINE_VIA_Y + VIA / 2 + 0.05

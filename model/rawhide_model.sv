@@ -46,6 +46,7 @@ module rawhide_model (
     real reference_v;
     real controller_reserve_ns;
     real controller_ns, controller_v, controller_vt, controller_alpha;
+    real bridge_ns;
     real enable_ns, enable_vt, enable_alpha;
     real decode_ns, decode_vt, decode_alpha;
     real split_ns,  split_vt,  split_alpha;
@@ -53,8 +54,9 @@ module rawhide_model (
     real latch_ns,  latch_vt,  latch_alpha;
     real read_fail_v;
     real hold_fail_v;
+    real write_fail_v;
 
-    localparam int PARAMETER_COUNT = 23;
+    localparam int PARAMETER_COUNT = 25;
 
     task automatic load_parameters;
         string path, line, name, extra;
@@ -106,6 +108,8 @@ module rawhide_model (
             else if (name == "latch_alpha"          ) begin latch_alpha           = value; index = 20; end
             else if (name == "read_fail_v"          ) begin read_fail_v           = value; index = 21; end
             else if (name == "hold_fail_v"          ) begin hold_fail_v           = value; index = 22; end
+            else if (name == "write_fail_v"         ) begin write_fail_v          = value; index = 23; end
+            else if (name == "bridge_ns"            ) begin bridge_ns             = value; index = 24; end
             else
                 $fatal(1, "rawhide_model: %s: unknown parameter %s", path, name);
             if (given[index])
@@ -119,6 +123,8 @@ module rawhide_model (
                 $fatal(1, "rawhide_model: %s: parameter number %0d of the list is missing", path, i);
         if (reference_v <= 0.0)
             $fatal(1, "rawhide_model: reference_v must be positive");
+        if (bridge_ns < 0.0)
+            $fatal(1, "rawhide_model: bridge_ns must not be negative");
     endtask
 
     // ------------------------------------------------------------------------
@@ -147,6 +153,8 @@ module rawhide_model (
         return delay > controller_reserve_ns ? delay : controller_reserve_ns;
     endfunction
 
+    // The bridges of the cosimulated controller add bridge_ns ahead of the
+    // enable stage in the transistor benches, and it does not scale with VDD.
     function automatic real access_ns(real supply);
         real parts [5];
         parts[0] = stage(enable_ns, enable_vt, enable_alpha, supply);
@@ -157,6 +165,7 @@ module rawhide_model (
         access_ns = controller_delay(supply);
         if (access_ns < 0.0)
             return -1.0;
+        access_ns += bridge_ns;
         foreach (parts[i]) begin
             if (parts[i] < 0.0)
                 return -1.0;
@@ -191,8 +200,9 @@ module rawhide_model (
             foreach (words[i])
                 words[i] = 'x;
 
+    // A write below the write boundary leaves the word unknown
     always @(posedge wwle)
-        words[a_q] = vdd < hold_fail_v ? 'x : d_q;
+        words[a_q] = (vdd < hold_fail_v || vdd < write_fail_v) ? 'x : d_q;
 
     // A read below the read boundary, or below a stage threshold, gives x at
     // once. A good read lands access_ns after the CLK rise.

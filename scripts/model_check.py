@@ -162,6 +162,7 @@ def main(argv=None):
     print(f"model_access_0v9_ns = {model_datasheet:.6g}")
     print(f"read_fail_v = {parameters['read_fail_v']:.6g}")
     print(f"hold_fail_v = {parameters['hold_fail_v']:.6g}")
+    print(f"write_fail_v = {parameters['write_fail_v']:.6g}")
     if transistors is not None:
         print(f"transistor_access_ns = {transistors:.6g}")
         print(f"access_error_pct = {error_pct(model, transistors):.6g}")

@@ -8,6 +8,7 @@ Usage: pattern_check.py [WAVEFORM] [--sequence pattern|supply]. WAVEFORM default
 """
 
 import argparse
+import csv
 import os
 import sys
 from pathlib import Path
@@ -21,6 +22,11 @@ import rawhide_pattern as seq  # noqa: E402
 SAMPLE_BEFORE_EDGE_NS = 0.3
 HIGH_FRACTION = 0.8
 LOW_FRACTION = 0.2
+
+# Devices whose thresholds mark precharge off and write driver on (tables/mos_lv.csv)
+MOS_TABLE = Path(__file__).resolve().parents[1] / "tables" / "mos_lv.csv"
+PRECHARGE_PMOS = ("pmos", 0.6, 0.2)
+WRITE_ENABLE_NMOS = ("nmos", 1.0, 0.13)
 
 
 SEQUENCES = {"pattern": seq.pattern_sequence, "supply": seq.supply_sequence, "sequences": seq.sequences_sequence}
@@ -77,16 +83,40 @@ def value_at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
-def analyse(columns, cycles, vdd, controller_ns):
+def thresholds(process, temp, path=None):
+    """(|Vtp| of a precharge PMOS, Vtn of a write driver enable NMOS) at the process and temperature."""
+    path = Path(path or MOS_TABLE)
+    if not path.is_file():
+        raise WaveformError(f"{path}: file not found")
+    found = {}
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        try:
+            key = (row["device"], row["process"], float(row["temp_c"]), float(row["w_um"]), float(row["l_um"]))
+            found[key] = abs(float(row["vth_v"]))
+        except (KeyError, TypeError, ValueError):
+            raise WaveformError(f"{path}: unreadable row {row}") from None
+    values = []
+    for device, width, length in (PRECHARGE_PMOS, WRITE_ENABLE_NMOS):
+        key = (device, process, float(temp), width, length)
+        if key not in found:
+            raise WaveformError(f"{path}: no threshold of {device} {width}/{length} at {process}, {temp} C")
+        values.append(found[key])
+    return tuple(values)
+
+
+def analyse(columns, cycles, vdd, controller_ns, vth=None):
     """Every figure of the bench from the waveforms and the cycle list. Times in seconds, figures in ns and mV.
 
-    controller_ns is added to every access: the cosimulated controller has no clock-to-output delay.
+    controller_ns is added to every access: the cosimulated controller has no clock-to-output delay. vth is
+    (|Vtp|, Vtn) of thresholds(); without it the gap between precharge and write drive is not measured.
     """
     time = columns["time"]
     clock = need(columns, "clk")
     rows = seq.WORDS
     lines = {kind: [need(columns, f"xcore.{kind}{row}") for row in range(rows)] for kind in ("wl", "wwl")}
     precharge_n = need(columns, "xcore.pch_n")
+    write_enable = need(columns, "xcore.wde") if vth is not None else None
     outputs = [need(columns, f"q{bit}") for bit in range(seq.BITS)]
     starts = seq.starts_ns(cycles)
     if time[-1] < starts[-1] * 1e-9 - SAMPLE_BEFORE_EDGE_NS * 1e-9:
@@ -103,7 +133,7 @@ def analyse(columns, cycles, vdd, controller_ns):
         rises.append(edge if edge is not None else nominal)
 
     figures = {"bit_errors": 0, "bits_compared": 0}
-    accesses, dips, peaks, gaps, missing = [], [0.0], [0.0], [], 0
+    accesses, earliest, dips, peaks, gaps, drive_gaps, missing = [], [], [0.0], [0.0], [], [], 0
     held = None
     slept, after_sleep = False, None
     for index, cycle in enumerate(cycles):
@@ -126,11 +156,22 @@ def analyse(columns, cycles, vdd, controller_ns):
                 raise WaveformError(f"write at {start * 1e9:.1f} ns: WWL{cycle.address} or PCH_N never fell")
             gaps.append(precharge_on - wwl_low)
 
+        # Precharge off before the write driver conducts, and back on only after it stops
+        if cycle.op == "write" and write_enable is not None:
+            precharge_off_level, drive_level = vdd - vth[0], vth[1]
+            released = crossing(time, precharge_n, precharge_off_level, start, True, stop)
+            driving = crossing(time, write_enable, drive_level, start, True, stop)
+            stopped = crossing(time, write_enable, drive_level, start, False, stop)
+            restored = crossing(time, precharge_n, precharge_off_level, start, False, stop)
+            if None in (released, driving, stopped, restored):
+                raise WaveformError(f"write at {start * 1e9:.1f} ns: PCH_N or WDE did not rise and fall")
+            drive_gaps += [driving - released, restored - stopped]
+
         # Q compare just before the next edge; a read sets the expectation, an idle cycle re-checks it
         if cycle.op == "read" or cycle.op == "idle" and held is not None:
             expected = cycle.data if cycle.op == "read" else held
             sample = stop - SAMPLE_BEFORE_EDGE_NS * 1e-9
-            last = start
+            last, first = start, stop
             for bit in range(seq.BITS):
                 want = expected >> bit & 1
                 level = value_at(time, outputs[bit], sample)
@@ -146,11 +187,13 @@ def analyse(columns, cycles, vdd, controller_ns):
                         missing += 1
                     else:
                         last = max(last, edge)
+                        first = min(first, edge)
                 else:
                     rail = vdd if want else 0.0
                     dips.append(float(np.abs(outputs[bit][window] - rail).max()))
             if cycle.op == "read" and last > start:
                 accesses.append(last - start)
+                earliest.append(first - start)
                 if slept and after_sleep is None:
                     after_sleep = last - start
             held = expected
@@ -160,9 +203,12 @@ def analyse(columns, cycles, vdd, controller_ns):
     figures["kept_q_dip_mv"] = max(dips) * 1e3
     if gaps:
         figures["wwl_to_precharge_ns"] = min(gaps) * 1e9
+    if drive_gaps:
+        figures["write_precharge_gap_ns"] = min(drive_gaps) * 1e9
     if accesses and not missing:
         figures["clk_to_q_ns"] = max(accesses) * 1e9
         figures["access_ns"] = figures["clk_to_q_ns"] + controller_ns
+        figures["clk_to_q_min_ns"] = min(earliest) * 1e9
     if after_sleep is not None and not missing:
         figures["first_read_after_retention_ns"] = after_sleep * 1e9 + controller_ns
     figures["missing_transitions"] = missing
@@ -174,6 +220,7 @@ def add_point_arguments(parser):
     parser.add_argument("--process", default=None, help="default: $SIGNOFF_PROCESS")
     parser.add_argument("--temp", type=float, default=None, help="default: $SIGNOFF_TEMP")
     parser.add_argument("--controller-table", default=None, help="default: tables/controller_delay.csv")
+    parser.add_argument("--mos-table", default=None, help="default: tables/mos_lv.csv")
 
 
 def point(args):
@@ -208,8 +255,11 @@ def main(argv=None):
         if not path:
             raise WaveformError("no waveform given and SIGNOFF_DIR is not set")
         vdd, controller_ns = point(args)
+        process = args.process if args.process is not None else os.environ["SIGNOFF_PROCESS"]
+        temp = args.temp if args.temp is not None else float(os.environ["SIGNOFF_TEMP"])
+        vth = thresholds(process, temp, args.mos_table)
         cycles = SEQUENCES[args.sequence]()
-        figures = analyse(load(path), cycles, vdd, controller_ns)
+        figures = analyse(load(path), cycles, vdd, controller_ns, vth)
     except WaveformError as error:
         print(f"pattern_check: {error}", file=sys.stderr)
         return 1

@@ -24,8 +24,10 @@ def ramp(time, start_ns, level_before, level_after, edge_ns=0.1):
     return level_before + (level_after - level_before) * share
 
 
-def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=None):
-    """Ideal macro waveforms for a cycle list. q_delay_ns is a number or a list, one entry a read."""
+def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=None, drive_on_ns=0.8,
+              drive_off_ns=12.6):
+    """Ideal macro waveforms for a cycle list. q_delay_ns and drive_on_ns are numbers or lists, one entry a read
+    or a write."""
     starts = seq.starts_ns(cycles)
     time = np.arange(0.0, starts[-1] + 1.0, STEP_NS) * 1e-9
     columns = {"time": time}
@@ -40,6 +42,8 @@ def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=
     precharge_n = np.zeros_like(time)   # PCH_N is high while precharge is off
     q = [np.zeros_like(time) for _ in range(seq.BITS)]
     delays = iter(q_delay_ns if isinstance(q_delay_ns, (list, tuple)) else [q_delay_ns] * len(cycles))
+    drive_ons = iter(drive_on_ns if isinstance(drive_on_ns, (list, tuple)) else [drive_on_ns] * len(cycles))
+    write_enable = np.zeros_like(time)
     held = 0
     for index, cycle in enumerate(cycles):
         rise = starts[index]
@@ -49,6 +53,7 @@ def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=
         word_lines[f"xcore.wl{cycle.address}"] += pulse
         if cycle.op == "write":
             word_lines[f"xcore.wwl{cycle.address}"] += pulse
+            write_enable += ramp(time, rise + next(drive_ons), 0, VDD) - ramp(time, rise + drive_off_ns, 0, VDD)
         precharge_n += ramp(time, rise + 0.3, 0, VDD) - ramp(time, rise + 13.1 + precharge_after_wwl_ns, 0, VDD)
         if cycle.op == "read":
             when = rise + next(delays)
@@ -60,6 +65,7 @@ def synthetic(cycles, q_delay_ns=3.0, precharge_after_wwl_ns=0.4, flips=(), dip=
             held = cycle.data
     columns.update(word_lines)
     columns["xcore.pch_n"] = precharge_n
+    columns["xcore.wde"] = write_enable
     for bit in range(seq.BITS):
         columns[f"q{bit}"] = q[bit]
     if dip is not None:
@@ -94,6 +100,65 @@ def test_clean_pattern_known_access():
     assert figures["unselected_peak_mv"] == pytest.approx(0.0, abs=1.0)
 
 
+# Precharge PMOS at 0.4 V and write enable NMOS at 0.3 V: PCH_N (rising 0.3 ns after CLK over 0.1 ns) passes
+# 0.8 V at 0.3667 ns, WDE (rising at drive_on_ns) passes 0.3 V 0.025 ns into its edge, and at the end WDE
+# (falling at 12.6 ns) leaves 0.3 V at 12.675 ns while PCH_N (falling at 13.5 ns) passes 0.8 V at 13.5333 ns.
+VTH = (0.4, 0.3)
+
+
+def test_precharge_to_write_drive_gap_known_answer():
+    cycles = short_sequence()
+    figures = check.analyse(synthetic(cycles), cycles, VDD, RESERVE_NS, VTH)
+    assert figures["write_precharge_gap_ns"] == pytest.approx(0.825 - 0.3667, abs=0.03)
+
+
+def test_write_drive_before_precharge_off_is_negative():
+    cycles = short_sequence()
+    figures = check.analyse(synthetic(cycles, drive_on_ns=0.1), cycles, VDD, RESERVE_NS, VTH)
+    assert figures["write_precharge_gap_ns"] == pytest.approx(0.125 - 0.3667, abs=0.03)
+
+
+def test_precharge_on_before_write_drive_off_is_negative():
+    cycles = short_sequence()
+    figures = check.analyse(synthetic(cycles, drive_off_ns=13.8), cycles, VDD, RESERVE_NS, VTH)
+    assert figures["write_precharge_gap_ns"] == pytest.approx(13.5333 - 13.875, abs=0.03)
+
+
+def test_smallest_drive_gap_in_either_order():
+    cycles = short_sequence()
+    first = check.analyse(synthetic(cycles, drive_on_ns=[0.5, 1.5]), cycles, VDD, RESERVE_NS, VTH)
+    second = check.analyse(synthetic(cycles, drive_on_ns=[1.5, 0.5]), cycles, VDD, RESERVE_NS, VTH)
+    assert first["write_precharge_gap_ns"] == pytest.approx(0.525 - 0.3667, abs=0.03)
+    assert second["write_precharge_gap_ns"] == pytest.approx(0.525 - 0.3667, abs=0.03)
+
+
+def test_write_enable_that_never_rises_fails():
+    cycles = short_sequence()
+    columns = synthetic(cycles)
+    columns["xcore.wde"] = np.zeros_like(columns["time"])
+    with pytest.raises(check.WaveformError, match="did not rise and fall"):
+        check.analyse(columns, cycles, VDD, RESERVE_NS, VTH)
+
+
+def test_thresholds_from_kit_table():
+    vtp, vtn = check.thresholds("ss", -40)
+    assert vtp == pytest.approx(0.5145, abs=1e-4)
+    assert vtn == pytest.approx(0.5503, abs=1e-4)
+    hot_vtp, _ = check.thresholds("ff", 85)
+    assert hot_vtp == pytest.approx(0.3170, abs=1e-4)
+
+
+def test_threshold_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(check.WaveformError, match="no threshold"):
+        check.thresholds("nokit", 27)
+    path = tmp_path / "mos.csv"
+    path.write_text("device,process,temp_c,w_um,l_um,vds_v,id_on_ua,id_off_na,vth_v\npmos,tt,27,0.6,0.2,0.9,1,1,x\n")
+    with pytest.raises(check.WaveformError, match="unreadable"):
+        check.thresholds("tt", 27, path)
+    with pytest.raises(check.WaveformError, match="not found"):
+        check.thresholds("tt", 27, tmp_path / "absent.csv")
+
+
 def test_whole_pattern_compares_every_read_bit():
     cycles = seq.pattern_sequence()
     figures = check.analyse(synthetic(cycles), cycles, VDD, RESERVE_NS)
@@ -103,12 +168,14 @@ def test_whole_pattern_compares_every_read_bit():
     assert figures["bit_errors"] == 0
 
 
-def test_slowest_read_is_picked_in_either_order():
+def test_slowest_and_earliest_read_in_either_order():
     cycles = short_sequence()
     early = check.analyse(synthetic(cycles, q_delay_ns=[2.0, 4.0]), cycles, VDD, RESERVE_NS)
     late = check.analyse(synthetic(cycles, q_delay_ns=[4.0, 2.0]), cycles, VDD, RESERVE_NS)
     assert early["clk_to_q_ns"] == pytest.approx(4.05, abs=0.06)
     assert late["clk_to_q_ns"] == pytest.approx(4.05, abs=0.06)
+    assert early["clk_to_q_min_ns"] == pytest.approx(2.05, abs=0.06)
+    assert late["clk_to_q_min_ns"] == pytest.approx(2.05, abs=0.06)
 
 
 def test_wrong_bit_is_counted():

@@ -64,4 +64,4 @@ XLOAD15 qload15 q15 vdd 0 sg13g2_buf_2
 .save v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
 .save v(xcore.wwl0) v(xcore.wwl1) v(xcore.wwl2) v(xcore.wwl3) v(xcore.wwl4) v(xcore.wwl5) v(xcore.wwl6)
 .save v(xcore.wwl7) v(xcore.wwl8) v(xcore.wwl9) v(xcore.wwl10) v(xcore.wwl11) v(xcore.wwl12) v(xcore.wwl13)
-.save v(xcore.wwl14) v(xcore.wwl15) v(xcore.pch_n)
+.save v(xcore.wwl14) v(xcore.wwl15) v(xcore.pch_n) v(xcore.wde)

@@ -121,7 +121,7 @@ The other rows of the specification are given in the table below.
 | hold SNM, mean less 4 sigma | 0.7 V, tt / worst (sf) | 282 / 244 mV | 50 mV | schematic |
 | write margin, mean less 4 sigma | 0.9 V, tt / worst (sf) | 367 / 279 mV | 100 mV | schematic |
 | array DRC in the kit's deck / LVS against cells/sram_array.sp | | 0 errors / match | 0 / match | layout |
-| array area, with replica, precharge and tie rows | | 3,496 um2 | none | layout |
+| array area, with replica, precharge and tie rows, word lines strapped in Metal3 | | 3,540 um2 | none | layout |
 
 The model, the controller and the planted faults that come with them are given in the table below, from the
 same CI run.
@@ -155,7 +155,7 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 |---|---|---|
 | `make test` | the Python tests of the measurements, generators and scripts | 15 s |
 | `make pattern` | the pattern test of the whole macro at typical (1.2 V, 27 C, 40 MHz) | 40 to 50 min, one core |
-| `make check` | `make test`, then the whole sign-off: signoff/rawhide.toml, signoff/rawhide_array.toml, signoff/rawhide_schematic.toml | 85 to 95 min on 8 cores |
+| `make check` | the Python tests, then the whole sign-off: signoff/rawhide.toml, with signoff/rawhide_array.toml and signoff/rawhide_schematic.toml beside it | 85 to 100 min on 8 cores |
 | `make block BENCH=name CORNER=corner` | one block bench of benches/blocks/ at one corner, for the design notes | 1 s to 4 min |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores of an idle machine |
 | `make ctrl-bench` | the controller's self-checking testbench around the model, in Icarus | 1 s |
@@ -168,12 +168,14 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 | `make datasheet-plots` | the butterflies and the access against supply of the datasheet | 6 s once the model parameters exist |
 | `make layout-plot` | the array layout plot of the datasheet | 2 s |
 
-`make check` runs `signoff run signoff/rawhide.toml` (the macro, with the drawn array simulated from its
-extracted layout, the model check, the controller's bench, flow and delay), then `signoff run
-signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row of the drawn array), and last `signoff run
-signoff/rawhide_schematic.toml` (the schematic array against the same leakage limit, with the planted pull-up
-bulk slip). Each ends in its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every item that failed is listed in signoff/pending, with its best figure and reason.
+`make check` runs the Python tests and then `signoff run signoff/rawhide.toml` (the macro, with the drawn array
+simulated from its extracted layout, the model check, the controller's bench, flow and delay). Beside it, in the
+background, it runs `signoff run signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row of the
+drawn array) and `signoff run signoff/rawhide_schematic.toml` (the schematic array against the same leakage
+limit, with the planted pull-up bulk slip), whose logs it prints afterwards. It ends with the last line of each
+configuration under "verdicts", also when a step before failed. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure and
+reason.
 
 A block bench prints figures for the design notes and judges no row (benches/blocks/blocks.toml lists them).
 
