@@ -178,13 +178,17 @@ unless stated.
      - 40 MHz, 50 % duty cycle
      - specification
    * - access time, CLK to valid Q
-     - 5.85 ns at most
+     - 5.88 ns at most
      - ss, 0.9 V, -40 C
      - extracted array, schematic periphery, controller as kit-cell transistors (section 6.1)
-   * - access time, CLK to valid Q
-     - 1.61 ns at least
+   * - access time of the slowest bit, fastest corner
+     - 1.62 ns
      - ff, 1.32 V, 85 C
      - as above
+   * - output hold, CLK to the earliest Q change
+     - 1.03 ns at least
+     - ff, 1.32 V, 85 C, earliest bit of every read; every corner in section 6.2
+     - extracted array, schematic periphery, controller delay left out
    * - input setup / hold at the controller's pins
      - 1.10 / 0.28 ns
      - kit's slow Liberty corner (1.08 V, 125 C)
@@ -268,7 +272,7 @@ Every figure below names its source and the run that made it. "extracted" is the
 and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
 the controller; "schematic" is the SPICE netlists of cells/ alone; "model" is the real-number SystemVerilog
 model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
-HOME, which runs ``make check``; the figures of this datasheet are from its run on commit a3287b4 unless a
+HOME, which runs ``make check``; the figures of this datasheet are from its run on commit af04634 unless a
 section names another run. Each access time is CLK to Q of the macro plus the controller's read start at the
 same point (section 6.6), or 0.5 ns where that is larger. Statistical figures are the mean less 4 sigma of 100
 fixed-seed mismatch samples. No figure depends on a trim, because the macro has none (section 9).
@@ -277,7 +281,7 @@ fixed-seed mismatch samples. No figure depends on a trim, because the macro has 
 ----------------------------
 
 The pattern test writes a checkerboard, its inverse and address-in-data into every word at 40 MHz, and reads
-each back. Its results are given in the table below (extracted array, CI run of a3287b4).
+each back. Its results are given in the table below (extracted array, CI run of af04634).
 
 .. list-table::
    :header-rows: 1
@@ -304,43 +308,67 @@ each back. Its results are given in the table below (extracted array, CI run of 
      - (0.9 V)
      - 0
    * - read access, own supply (ns)
-     - 2.01
-     - 5.85
-     - 1.61
-     - 4.27
-     - 3.87
+     - 2.03
+     - 5.88
+     - 1.62
+     - 4.29
+     - 3.89
      - 8 at 0.9 V
    * - read access, 0.9 V (ns)
-     - 3.99
-     - 5.85
-     - 2.91
-     - 4.27
-     - 3.87
+     - 4.01
+     - 5.88
+     - 2.93
+     - 4.29
+     - 3.89
      - 8
+   * - earliest Q change after CLK, own supply (ns)
+     - 1.37
+     - 4.00
+     - 1.03
+     - 2.93
+     - 2.65
+     -
+   * - earliest Q change after CLK, 0.9 V (ns)
+     - 2.72
+     - 4.00
+     - 2.01
+     - 2.93
+     - 2.65
+     -
    * - smallest gap, far-end WWL low to precharge on (ns)
-     - 0.39
-     - 1.32
-     - 0.27
-     - 0.99
-     - 0.81
+     - 0.78
+     - 2.07
+     - 0.63
+     - 1.58
+     - 1.51
+     - 0.1 at least (project)
+   * - smallest gap, precharge off to write drive on and write drive off to precharge on (ns)
+     - 0.21
+     - 0.38
+     - 0.21
+     - 0.34
+     - 0.37
      - 0.1 at least (project)
    * - highest WL or WWL of a row not accessed (% of VDD)
-     - 1.8
-     - 1.5
-     - 2.3
-     - 1.9
-     - 1.6
+     - 4.6
+     - 3.6
+     - 5.3
+     - 4.6
+     - 3.6
      - 10 at most (project)
 
-At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.81 ns. Read access is
+At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.84 ns. Read access is
 the time from CLK at the pin to the last Q bit past half the supply, plus the controller's read start
-(section 6.6).
+(section 6.6). The earliest Q change is the first expected Q crossing of half the supply after CLK over every
+read and bit, with the controller's delay left out, so a real controller can only make it later. It is the
+output hold that an integrator can rely on at the macro's pins. The gap between precharge and write drive is
+taken with PCH_N at VDD less the precharge PMOS threshold and WDE at the write driver's enable NMOS threshold.
 
 6.3 Bitcell margins
 -------------------
 
 The margins of the schematic cell are given in the table below as mean less 4 sigma of 100 samples, with the
-mean and sigma beside it (CI run of a3287b4). The read butterfly is taken with the bitlines clamped at VDD,
+mean and sigma beside it (CI run of af04634). The read butterfly is taken with the bitlines clamped at VDD,
 which is the worst case of read disturbance, and the hold butterfly with the bitlines at VDD and at VSS, the
 smaller being kept.
 
@@ -386,7 +414,7 @@ smaller being kept.
 6.4 Supply current and leakage
 ------------------------------
 
-Supply current and leakage are given in the table below (CI run of a3287b4).
+Supply current and leakage are given in the table below (CI run of af04634).
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +426,7 @@ Supply current and leakage are given in the table below (CI run of a3287b4).
      - source
    * - mean supply current, alternating checkerboard read and write, controller excluded
      - tt, 1.2 V, 27 C, 40 MHz
-     - 62.5 uA
+     - 65.1 uA
      - 150 uA
      - extracted
    * - leakage of array and precharge row, word lines low, precharge off
@@ -432,13 +460,13 @@ bench. Its figures are given in the table below.
      - limit
      - source
    * - model access against the transistors, read timing sequence
-     - 0.70 % (model 1.987 ns, transistors 2.001 ns)
+     - 0.60 % (model 1.998 ns, transistors 2.010 ns)
      - 15 %
-     - model against extracted array, model_check bench at tt, CI run of a3287b4
+     - model against extracted array, model_check bench at tt, CI run of af04634
    * - model access
-     - 5.82 ns
+     - 5.85 ns
      - 8 ns (stretch row)
-     - model, ss, 0.9 V, model_check bench at ss, CI run of a3287b4
+     - model, ss, 0.9 V, model_check bench at ss, CI run of af04634
 
 The model's failure supplies are the supplies at which the cell's read SNM, hold SNM and write margin, taken as
 mean less 4 sigma of 100 mismatch samples, reach zero. Below them the model returns an unknown read, loses every
@@ -483,7 +511,7 @@ macro, which is set by the periphery and given in section 5.
 
 The controller is synthesised into the kit's standard cells by the stock OpenROAD flow (scripts/ctrl_flow.sh)
 at 40 MHz, and its timing is checked at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of a3287b4; the
+corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of af04634; the
 cell count and the pin setup and hold from OpenSTA on the routed database of an earlier run of the same flow,
 design notes 7.1).
 
@@ -538,7 +566,7 @@ time in this datasheet, or the 0.5 ns reserve where that is larger.
      - 1.07 ns
 
 The routed netlist, with its clock tree and port buffers, took 0.57 ns more at ss in one run (design notes
-section 7.2), which the figures above leave out. With it, the slowest access (ss) would still be 1.6 ns inside
+section 7.2), which the figures above leave out. With it, the slowest access (ss) would still be 1.5 ns inside
 the 8 ns limit.
 
 The controller's input setup and hold at the macro's 0.9 V corners are given in the table below, measured on
@@ -575,7 +603,7 @@ that the input may change before the CLK rise. The netlist has no clock tree, an
 -------------------
 
 The project's own benches cover findings of the design review that no row of the specification reaches. Their
-results are given in the table below (CI run of a3287b4).
+results are given in the table below (CI run of af04634).
 
 .. list-table::
    :header-rows: 1
@@ -592,24 +620,29 @@ results are given in the table below (CI run of a3287b4).
      - extracted
    * - read access of the first read after retention
      - ss / ff
-     - 5.83 / 1.58 ns
+     - 5.86 / 1.59 ns
      - 8 ns
      - extracted
    * - read access, one write and two reads
      - ss, 0.9 V, -40 C / 85 C
-     - 5.83 / 5.15 ns
+     - 5.86 / 5.18 ns
      - 8 ns
      - extracted
    * - bitline split at SAE less the sense amplifier offset, mean less 4 sigma
      - ss / sf / fs
-     - 267 / 264 / 451 mV
+     - 231 / 230 / 389 mV
      - 50 mV
-     - schematic column, extracted wire loads
+     - schematic column, extracted wire loads of the strapped array
    * - sense amplifier input offset, sigma
      - ss / sf / fs
      - 12.8 / 13.1 / 13.2 mV
      -
      - schematic
+   * - smallest precharge gap / highest unselected WL or WWL, retention included
+     - ss and ff
+     - 0.63 ns / 5.2 % of VDD
+     - 0.1 ns at least / 10 % at most
+     - extracted
 
 7 Curves
 ========
@@ -624,7 +657,7 @@ action of the cell.
 The read access time against supply at each corner, from the model with the parameters characterized at that
 corner, is shown below (``make datasheet-plots``, generated by scripts/plot_datasheet.py from the sweep of
 scripts/model_records.py). Each corner keeps its process and temperature while the supply is swept. The model
-agrees with the transistors within 2 % where both exist, except ff at 0.9 V (4.5 % high, design notes 8.4), and
+agrees with the transistors within 2.1 % where both exist, except ff at 0.9 V (4.4 % high, design notes 8.4), and
 extrapolates below 0.9 V. At ss the access stays within 8 ns down to 0.84 V.
 
 .. image:: datasheet_access.png
@@ -656,10 +689,10 @@ The drawn array is given in the table below.
      - layout
    * - DRC in the kit's deck
      - 0 errors
-     - layout, CI run of a3287b4
+     - layout, CI run of af04634
    * - LVS against cells/sram_array.sp
      - match
-     - layout, CI run of a3287b4
+     - layout, CI run of af04634
 
 The periphery is not drawn. Its area is not given.
 

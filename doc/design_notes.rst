@@ -917,7 +917,8 @@ pattern run reached that limit and every pattern row was voided. The limit is wa
 machine voids a run that is merely slow.
 
 Each long bench now has a per-run limit of at least twice its wall time on an idle machine, in the table below.
-The other benches keep signoff's 30 minutes, at least five times their longest run.
+The other benches keep signoff's 30 minutes, more than three times their longest run (supply_current, 8.7
+CPU-minutes in the CI run of af04634).
 
 .. list-table::
    :header-rows: 1
@@ -926,10 +927,10 @@ The other benches keep signoff's 30 minutes, at least five times their longest r
      - longest run, idle machine
      - per-run limit
    * - pattern
-     - 57 min (ss, 3,400 s)
+     - 57 min (ss, 3,400 s in the idle run of 96b38ca; 50.7 CPU-minutes at tt in the CI run of af04634)
      - 120 min
    * - sequences
-     - 20 min (ss, 1,215 CPU-seconds, ``signoff sim signoff/rawhide.toml sequences --corner ss``)
+     - 24.5 CPU-minutes (ss, CI run of af04634)
      - 60 min
    * - model_check
      - 7.2 min (tt, 10.3 CPU-minutes, with the characterization of section 8.2)
@@ -948,6 +949,38 @@ configuration, prints their logs after it, and ends with the verdict of each con
 before failed. The fault reruns of signoff/rawhide.toml follow its other checks inside signoff, which the
 project cannot change; the longest is the model slip's model_check at tt.
 
+
+The CI run of commit af04634 (``.ci/run`` on a fresh clone with an empty HOME, the machine otherwise idle) took
+5,136 s of wall time, 85.6 minutes (1:25:40 by ``/usr/bin/time``), and 36,695 s of user CPU (612 minutes) with
+205 s of system time, and ended in SIGNOFF PASS for all three configurations. Inside signoff/rawhide.toml the
+spec check took 4,549 s and the fault reruns 535 s after it; signoff/rawhide_array.toml and
+signoff/rawhide_schematic.toml ran beside it in its first minutes. The CPU of its runs is given in the table
+below (ngspice's total analysis time a run), with the array extracted and the periphery still schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU a run
+   * - pattern
+     - tt 50.7, ss 49.5, ff 48.8, sf 49.9, fs 46.7, tt at 0.9 V 48.6, ff at 0.9 V 46.7, tt at 0.8 V 46.4
+       minutes, 387 together
+   * - sequences
+     - ss 24.5, ff 22.8 minutes
+   * - read_timing
+     - ss at -40 C 4.3, at 85 C 4.1 minutes
+   * - supply_current
+     - tt 8.7 minutes
+   * - sense_margin, 100 samples
+     - ss 24.7, sf 26.1, fs 34.8 minutes
+   * - model_check
+     - tt 10.3 minutes with the characterization of section 8.2, about 5 before it (``signoff sim``)
+
+The new rows of this change (``write_precharge_gap``, ``q_hold`` and the model's failure supplies) read runs that
+CI made already and add none. The sense-margin bench at fs took 34.8 CPU-minutes against 19.1 in the CI run of
+f358a0b, with the same samples and a read that now flips cell 0 from a set state; ss and sf moved by 0 and
+5 minutes. The block benches of this change run outside CI: write_overlap_tb 6 to 12 CPU-minutes a corner,
+ctrl_setup_hold 23 to 26 and characterize 6.2 to 8.0.
 
 2.5 Sense margin on both read sides and on floating bitlines
 ------------------------------------------------------------
@@ -1874,20 +1907,21 @@ corner that a row names. The results are given in the table below.
      - error
      - run
    * - tt, 1.2 V
-     - 2.008 ns
-     - 2.018 ns
-     - 0.51 %
-     - ``signoff sim signoff/rawhide.toml model_check --corner tt``, about 5 CPU-minutes
+     - 1.998 ns
+     - 2.010 ns
+     - 0.60 %
+     - model_check at tt in the CI run of af04634 (10.3 CPU-minutes in ``signoff sim signoff/rawhide.toml
+       model_check --corner tt``, with the characterization of section 8.2)
    * - tt, 0.9 V
-     - 4.005 ns
-     - 4.04 ns (CLK to Q of the pattern bench in the CI run of 02d864d, plus 1.103 ns read start)
-     - 0.9 %
+     - 3.987 ns
+     - 4.012 ns (access of the pattern bench at tt and 0.9 V in the same CI run)
+     - 0.6 %
      - same run
    * - ss, 0.9 V
-     - 5.888 ns
-     - 5.894 ns (``signoff sim signoff/rawhide.toml read_timing --corner ss``, -40 C)
-     - 0.1 %
-     - ``signoff sim signoff/rawhide.toml model_check --corner ss``, about 3 CPU-minutes, no transistor run
+     - 5.846 ns
+     - 5.861 ns (read_timing at ss and -40 C in the same CI run)
+     - 0.3 %
+     - model_check at ss in the same CI run, no transistor run
 
 The first cut of the model added the fixed 0.5 ns reserve on both sides, and gave 1.959 ns against 1.969 ns
 (0.52 %) at tt.
@@ -1900,11 +1934,11 @@ that prints access_error_pct at tt only.
 -------------------------------
 
 ``make model-sweep`` ran the model's read timing sequence from 0.70 V to 1.32 V in 20 mV steps with the
-parameters of each corner (``make -j2 model-params``, five corners characterized in 6 minutes of wall time).
-The table below gives part of build/model/access_vs_supply.csv, with the transistor figures where one exists
-(CLK to Q of the pattern bench in the CI run of a3287b4, extracted array, plus the controller's read start of
-tables/controller_delay.csv). The parameters were characterized again after the decoder change of 1.13. A read
-that gives no valid Q within 12 ns of the CLK rise, inside the 12.5 ns high phase, is marked as failing.
+parameters of each corner (``make -j4 model-params``, five corners characterized in 10 minutes of wall time, on
+the sources of commit af04634). The table below gives part of build/model/access_vs_supply.csv, with the
+transistor figures where one exists (CLK to Q of the pattern bench in the CI run of af04634, extracted array,
+plus the controller's read start of tables/controller_delay.csv). A read that gives no valid Q within 12 ns of
+the CLK rise, inside the 12.5 ns high phase, is marked as failing.
 
 .. list-table::
    :header-rows: 1
@@ -1916,44 +1950,44 @@ that gives no valid Q within 12 ns of the CLK rise, inside the 12.5 ns high phas
      - sf
      - fs
    * - 0.74 V
-     - 8.14 ns
+     - 8.26 ns
      - fails
-     - 5.33 ns
-     - 10.02 ns
-     - 7.25 ns
+     - 5.36 ns
+     - 9.90 ns
+     - 7.32 ns
    * - 0.80 V
-     - 5.88 ns (transistors 5.81)
-     - 10.01 ns
-     - 4.16 ns
-     - 6.71 ns
-     - 5.46 ns
+     - 5.94 ns (transistors 5.84)
+     - 10.04 ns
+     - 4.19 ns
+     - 6.70 ns
+     - 5.51 ns
    * - 0.90 V
-     - 3.96 ns (3.99)
-     - 5.82 ns (5.85)
-     - 3.04 ns (2.91)
-     - 4.24 ns (4.27)
-     - 3.84 ns (3.87)
+     - 3.99 ns (4.01)
+     - 5.85 ns (5.88)
+     - 3.06 ns (2.93)
+     - 4.25 ns (4.29)
+     - 3.87 ns (3.89)
    * - 1.20 V
-     - 1.99 ns (2.01)
-     - 2.48 ns
-     - 1.74 ns
-     - 1.97 ns
-     - 2.03 ns
+     - 2.00 ns (2.03)
+     - 2.50 ns
+     - 1.75 ns
+     - 1.98 ns
+     - 2.04 ns
    * - 1.32 V
-     - 1.71 ns
-     - 2.02 ns
-     - 1.58 ns (1.61)
-     - 1.65 ns
-     - 1.78 ns
+     - 1.72 ns
+     - 2.03 ns
+     - 1.59 ns (1.62)
+     - 1.66 ns
+     - 1.79 ns
 
-Every model figure lies within 2 % of the transistor figure that exists, except ff at 0.9 V, which is 4.5 %
+Every model figure lies within 2.1 % of the transistor figure that exists, except ff at 0.9 V, which is 4.4 %
 high because the controller's law in supply is taken from tt (section 8.1). The pattern bench times the worst of
 48 reads and the model was fitted on one. At ss the model's access stays under the specification's 8 ns down to
 0.84 V, and no read completes in the high phase at 0.76 V and below. Below 0.9 V the model extrapolates its
 fit.
 
-``make model-random`` ran 200,000 cycles at 0.9 V with the tt parameters and seed 2026, again after the decoder
-change (49,562 reads, 73,600 writes, 3,750 retention episodes with VDD at 0.7 V, 3.2 s of CPU), with no
+``make model-random`` ran 200,000 cycles at 0.9 V with the tt parameters and seed 2026, again with the
+parameters of commit af04634 (49,562 reads, 73,600 writes, 3,750 retention episodes with VDD at 0.7 V), with no
 mismatch and no unknown Q. The
 scoreboard was checked against the model with a stage made longer than the clock period (62 mismatches in 300
 cycles) and at 0.5 V, below the stage thresholds (every read unknown).

@@ -66,10 +66,10 @@ figure does not cover.
 
 ## 3 Results
 
-The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit a3287b4 with an empty HOME, which
-runs `make check`: `signoff run` on signoff/rawhide.toml, signoff/rawhide_array.toml and
-signoff/rawhide_schematic.toml (5,156 s of wall time). Later commits changed documents, block benches that CI
-does not run, and the shared harness of the model's testbenches. In the
+The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit af04634 with an empty HOME, which
+runs `make check`: `signoff run` on signoff/rawhide.toml, with signoff/rawhide_array.toml and
+signoff/rawhide_schematic.toml beside it (5,136 s of wall time). The commit after it changed documents only.
+In the
 source column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows, simulated from its
 extracted layout (capacitance only), beside the schematic periphery and the cosimulated controller;
 "schematic" means the SPICE netlists of cells/ alone; "model" means the real-number model; "routed" means the
@@ -87,12 +87,14 @@ The main function, the pattern test, is given in the table below.
 |---|---|---|---|---|
 | bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | extracted |
 | bit errors (stretch) | tt, 0.8 V | 0 | 0 | extracted |
-| read access, CLK to Q plus the controller's read start | tt / ff | 2.01 / 1.61 ns | none | extracted |
-| read access | ss / sf / fs, 0.9 V | 5.85 / 4.27 / 3.87 ns | 8 ns | extracted |
-| read access | tt / ff, 0.9 V | 3.99 / 2.91 ns | 8 ns | extracted |
-| read access (stretch) | tt, 0.8 V | 5.81 ns | none | extracted |
-| smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.27 ns | at least 0.1 ns (project) | extracted |
-| highest WL or WWL of a row not accessed | worst, ff | 2.34 % of VDD | at most 10 % (project) | extracted |
+| read access, CLK to Q plus the controller's read start | tt / ff | 2.03 / 1.62 ns | none | extracted |
+| read access | ss / sf / fs, 0.9 V | 5.88 / 4.29 / 3.89 ns | 8 ns | extracted |
+| read access | tt / ff, 0.9 V | 4.01 / 2.93 ns | 8 ns | extracted |
+| read access (stretch) | tt, 0.8 V | 5.84 ns | none | extracted |
+| earliest Q change after CLK (output hold), controller delay left out | ff / tt / fs / sf / ss | 1.03 / 1.37 / 2.65 / 2.93 / 4.00 ns | none | extracted |
+| smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.63 ns | at least 0.1 ns (project) | extracted |
+| smallest gap between precharge and write drive, both edges of every write | worst, ff | 0.21 ns | at least 0.1 ns (project) | extracted |
+| highest WL or WWL of a row not accessed | worst, ff | 5.28 % of VDD | at most 10 % (project) | extracted |
 | expected Q transitions that never came | every run | 0 | 0 (project) | extracted |
 | largest dip of a kept Q bit | worst, ff | 0.59 mV | none | extracted |
 
@@ -102,10 +104,10 @@ below.
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
 | bit errors: opposite-value reads, write after read, retention at 0.7 V, every word read back | ss / ff | 0 / 0 | 0 | extracted |
-| read access of the first read after retention | ss / ff | 5.83 / 1.58 ns | 8 ns | extracted |
-| smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.27 ns / 2.48 % of VDD | at least 0.1 ns / at most 10 % | extracted |
-| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 5.83 / 5.15 ns | 8 ns | extracted |
-| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 267 / 264 / 451 mV | 50 mV | schematic column, extracted wire loads |
+| read access of the first read after retention | ss / ff | 5.86 / 1.59 ns | 8 ns | extracted |
+| smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.63 ns / 5.21 % of VDD | at least 0.1 ns / at most 10 % | extracted |
+| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 5.86 / 5.18 ns | 8 ns | extracted |
+| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 231 / 230 / 389 mV | 50 mV | schematic column, extracted wire loads |
 | read of the opposite value just written, every sample | ss / sf / fs | 0 errors | 0 | schematic column, extracted wire loads |
 | sense amplifier input offset, sigma | ss / sf / fs | 12.8 / 13.1 / 13.2 mV | none | schematic |
 
@@ -113,7 +115,7 @@ The other rows of the specification are given in the table below.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 62.5 uA | 150 uA | extracted |
+| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 65.1 uA | 150 uA | extracted |
 | leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 234 nA | 500 nA | extracted |
 | leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 235 nA | 500 nA | schematic |
 | read SNM, mean less 4 sigma | 0.9 V, tt / worst (sf) | 223 / 201 mV | 50 mV | schematic |
@@ -128,8 +130,10 @@ same CI run.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| model access against transistors, read timing sequence | tt | 0.70 % (model 1.987 ns, transistors 2.001 ns) | 15 % | model against extracted (design notes 8.3) |
-| model access (stretch) | ss, 0.9 V | 5.82 ns | 8 ns | model (design notes 8.3) |
+| model access against transistors, read timing sequence | tt | 0.60 % (model 1.998 ns, transistors 2.010 ns) | 15 % | model against extracted (design notes 8.3) |
+| model access (stretch) | ss, 0.9 V | 5.85 ns | 8 ns | model (design notes 8.3) |
+| model failure supplies, read / hold / write, mean less 4 sigma of 100 samples reaching zero | tt / ss | 0.21 / 0.15 / 0.28 V and 0.22 / 0.17 / 0.47 V | none | model parameters from the schematic cell (design notes 8.2) |
+| controller input setup / hold at 0.9 V, worst input | ss | 1.19 / -0.17 ns | none | synthesized controller as kit-cell transistors, outside CI (design notes 7.4) |
 | controller bench: failures / unknown outputs after reset | Icarus, seed 1597, 4,000 random cycles and the review's cases | 0 / 0 | 0 / 0 | RTL and model (design notes 6) |
 | controller, stock OpenROAD flow: route violations | | 0 | 0 | routed (design notes 7.1) |
 | controller setup / hold slack, slow and fast Liberty, 5 % derate | worst | 6.02 / 0.15 ns | at least 0 | routed (design notes 7.1) |
@@ -140,10 +144,12 @@ same CI run.
 All three configurations ended in SIGNOFF PASS: signoff/rawhide.toml (every row of the specification and of the
 project, the goals and three planted faults), signoff/rawhide_array.toml (DRC, LVS, extraction, the extracted
 leakage row and the planted layout slip, caught by LVS) and signoff/rawhide_schematic.toml (the schematic
-leakage row and the planted pull-up bulk slip, caught by the leakage row). signoff/pending lists only the
+leakage row and the planted pull-up bulk slip, caught by the leakage row). signoff/pending lists the
 project's own targets that are not met: the block budget of the sense amplifier and latch at slow and cold,
 and the run time of the pattern bench, of the sense-margin bench and of the whole CI (design notes, sections
-1.13, 2.1, 2.2 and 2.3), each with its recorded attempts. The datasheet (doc/datasheet.rst) gives every figure by corner.
+1.13, 2.1, 2.2, 2.3 and 2.4), each with its recorded attempts. It also lists the own-script measurement of two
+kit rules, declined because signoff's drc runs the kit's deck with both (design review R23), and the far end of
+RWWL, which is labelled as the same port and not as a pin of its own (design notes 1.29). The datasheet (doc/datasheet.rst) gives every figure by corner.
 
 ## 4 Quick start
 
@@ -155,7 +161,7 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 |---|---|---|
 | `make test` | the Python tests of the measurements, generators and scripts | 15 s |
 | `make pattern` | the pattern test of the whole macro at typical (1.2 V, 27 C, 40 MHz) | 40 to 50 min, one core |
-| `make check` | the Python tests, then the whole sign-off: signoff/rawhide.toml, with signoff/rawhide_array.toml and signoff/rawhide_schematic.toml beside it | 85 to 100 min on 8 cores |
+| `make check` | the Python tests, then the whole sign-off: signoff/rawhide.toml, with signoff/rawhide_array.toml and signoff/rawhide_schematic.toml beside it | 85 to 90 min on 8 cores |
 | `make block BENCH=name CORNER=corner` | one block bench of benches/blocks/ at one corner, for the design notes | 1 s to 4 min |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores of an idle machine |
 | `make ctrl-bench` | the controller's self-checking testbench around the model, in Icarus | 1 s |
