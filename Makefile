@@ -32,23 +32,30 @@ test:
 signoff: netlists stimulus cosim
 	$(SIGNOFF) run $(CONFIG)
 
-# The two short configurations run beside the macro's, and every verdict is
-# printed at the end even when an earlier step failed
-CHECK_LOGS := build/check
+# The short configurations run beside the macro's, the drawn blocks one after
+# another, and every verdict is printed at the end even when an earlier step failed
+CHECK_LOGS    := build/check
+BLOCK_CONFIGS := rawhide_write_driver rawhide_sense_amp rawhide_sr_latch rawhide_row_decoder
 check: netlists stimulus cosim layout
 	rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(ARRAY_CONFIG) > $(CHECK_LOGS)/rawhide_array.log 2>&1 & array=$$!; \
 	$(SIGNOFF) run signoff/rawhide_schematic.toml > $(CHECK_LOGS)/rawhide_schematic.log 2>&1 & schematic=$$!; \
+	( for name in $(BLOCK_CONFIGS); do \
+	      $(SIGNOFF) run signoff/$$name.toml -j 2 > $(CHECK_LOGS)/$$name.log 2>&1; \
+	  done ) & blocks=$$!; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee $(CHECK_LOGS)/rawhide.log; \
 	[ "$${PIPESTATUS[0]}" = 0 ] || status=1; \
 	wait $$array || status=1; \
 	wait $$schematic || status=1; \
-	cat $(CHECK_LOGS)/rawhide_array.log $(CHECK_LOGS)/rawhide_schematic.log; \
+	wait $$blocks; \
+	for name in rawhide_array rawhide_schematic $(BLOCK_CONFIGS); do cat $(CHECK_LOGS)/$$name.log; done; \
 	echo; echo "== verdicts =="; \
-	for name in rawhide rawhide_array rawhide_schematic; do \
-	    printf '%-20s %s\n' "$$name" "$$(tail -n 1 $(CHECK_LOGS)/$$name.log)"; \
+	for name in rawhide rawhide_array rawhide_schematic $(BLOCK_CONFIGS); do \
+	    verdict=$$(tail -n 1 $(CHECK_LOGS)/$$name.log 2>/dev/null); \
+	    [ "$$verdict" = "SIGNOFF PASS" ] || status=1; \
+	    printf '%-22s %s\n' "$$name" "$${verdict:-no log}"; \
 	done; \
 	exit $$status
 

@@ -70,11 +70,14 @@ ROFFBR  OFFSET_BR  BR 1e12
 * ----------------------------------------------------------------------------
 * The address is held, so only the enable delays, the row gates and the
 * drivers of row 0 switch. The other 15 row gates on each delayed enable are
-* gate loads, and the other rows' word lines are held at VSS.
-XWLEDELAY  WLE_ROW WLE_DELAYED  VDD 0 decoder_enable_delay
-XWWLEDELAY WWLE    WWLE_DELAYED VDD 0 decoder_enable_delay
-CW_WLE     WLE_DELAYED  0 3.2f
-CW_WWLE    WWLE_DELAYED 0 3.2f
+* gate loads, and the other rows' word lines are held at VSS. The enable lines
+* carry the drawn decoder's extracted wire (signoff/rawhide_row_decoder.toml).
+XWLEDELAY  WLE_ROW WLE_DELAYED  WLE_LINE  VDD 0 decoder_enable_delay
+XWWLEDELAY WWLE    WWLE_DELAYED WWLE_LINE VDD 0 decoder_enable_delay
+CW_WLEL    WLE_LINE     0 32.7f
+CW_WWLEL   WWLE_LINE    0 35.5f
+CW_WLE     WLE_DELAYED  0 45.6f
+CW_WWLE    WWLE_DELAYED 0 49.4f
 XWLGATE    VDD VDD WLE_DELAYED  WL0_N  VDD 0 decoder_row_nand3
 XWWLGATE   VDD VDD WWLE_DELAYED WWL0_N VDD 0 decoder_row_nand3
 XWLGATESN  0   WLE_DELAYED  0   0   sg13_lv_nmos w=13.5u l=0.13u ; 15 C inputs, NMOS
@@ -159,10 +162,11 @@ CW_RWWL RWWL 0 13.0f
 XPCH    PCH RWL_LOW PCH_N VDD 0 pch_driver
 XWDE    WDE_IN RWL_LOW WDE WDE_N VDD 0 wde_driver
 
-* wire loads of the column-wide enables
-CW_SAE   SAE   0 5.6f
-CW_WDE   WDE   0 5.6f
-CW_WDE_N WDE_N 0 5.6f
+* wire of the column-wide enables over the other 15 columns, 15/16 of the
+* drawn strips' extracted lines (the column's own slice brings its share)
+CW_SAE   SAE   0 45.1f
+CW_WDE   WDE   0 19.4f
+CW_WDE_N WDE_N 0 19.8f
 CW_PCH_N PCH_N 0 9.8f
 
 * ----------------------------------------------------------------------------

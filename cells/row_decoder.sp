@@ -62,7 +62,9 @@ XP OUT IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; 2x NMOS for equal edges
 * address bit (buffer, true output, predecoder, predecode line with eight
 * NAND3 inputs), then the AND adds two stages, so the row gates see the
 * enable only after the predecode lines have settled. The enable falls at once.
-.subckt decoder_enable_delay EN DELAYED VDD VSS
+* The copied predecode line is a port, so that the drawn decoder runs it beside
+* the real ones and the undrawn sense timer adds its estimated wire.
+.subckt decoder_enable_delay EN DELAYED LINE VDD VSS
 
 * address buffer copy
 XBUFFER1  EN     COPY1  VDD VSS decoder_address_inverter
@@ -73,19 +75,18 @@ XLOAD3    COPY2  VSS    SPARE3  VDD VSS decoder_predecode_nand2
 
 * predecoder copy
 XPREGATE  COPY2  VDD    COPY3   VDD VSS decoder_predecode_nand2
-XPREDRIVE COPY3  COPY4  VDD VSS decoder_predecode_inverter
-CW_COPY   COPY4  VSS    3.2f
-XROW1     COPY4  VSS VSS SPARE4  VDD VSS decoder_row_nand3
-XROW2     COPY4  VSS VSS SPARE5  VDD VSS decoder_row_nand3
-XROW3     COPY4  VSS VSS SPARE6  VDD VSS decoder_row_nand3
-XROW4     COPY4  VSS VSS SPARE7  VDD VSS decoder_row_nand3
-XROW5     COPY4  VSS VSS SPARE8  VDD VSS decoder_row_nand3
-XROW6     COPY4  VSS VSS SPARE9  VDD VSS decoder_row_nand3
-XROW7     COPY4  VSS VSS SPARE10 VDD VSS decoder_row_nand3
-XROW8     COPY4  VSS VSS SPARE11 VDD VSS decoder_row_nand3
+XPREDRIVE COPY3  LINE   VDD VSS decoder_predecode_inverter
+XROW1     LINE   VSS VSS SPARE4  VDD VSS decoder_row_nand3
+XROW2     LINE   VSS VSS SPARE5  VDD VSS decoder_row_nand3
+XROW3     LINE   VSS VSS SPARE6  VDD VSS decoder_row_nand3
+XROW4     LINE   VSS VSS SPARE7  VDD VSS decoder_row_nand3
+XROW5     LINE   VSS VSS SPARE8  VDD VSS decoder_row_nand3
+XROW6     LINE   VSS VSS SPARE9  VDD VSS decoder_row_nand3
+XROW7     LINE   VSS VSS SPARE10 VDD VSS decoder_row_nand3
+XROW8     LINE   VSS VSS SPARE11 VDD VSS decoder_row_nand3
 
 * two stages of margin
-XGATE     EN     COPY4  GATED   VDD VSS decoder_enable_nand2
+XGATE     EN     LINE   GATED   VDD VSS decoder_enable_nand2
 XDRIVE    GATED  DELAYED VDD VSS decoder_enable_driver
 .ends decoder_enable_delay
 
@@ -116,10 +117,6 @@ XPADRIVE0 PA0_N PA0 VDD VSS decoder_predecode_inverter
 XPADRIVE1 PA1_N PA1 VDD VSS decoder_predecode_inverter
 XPADRIVE2 PA2_N PA2 VDD VSS decoder_predecode_inverter
 XPADRIVE3 PA3_N PA3 VDD VSS decoder_predecode_inverter
-CW_PA0     PA0 VSS 3.2f
-CW_PA1     PA1 VSS 3.2f
-CW_PA2     PA2 VSS 3.2f
-CW_PA3     PA3 VSS 3.2f
 * predecoder B (A2 A3)
 XPBGATE0  A2_N A3_N PB0_N VDD VSS decoder_predecode_nand2
 XPBGATE1  A2_T A3_N PB1_N VDD VSS decoder_predecode_nand2
@@ -129,15 +126,9 @@ XPBDRIVE0 PB0_N PB0 VDD VSS decoder_predecode_inverter
 XPBDRIVE1 PB1_N PB1 VDD VSS decoder_predecode_inverter
 XPBDRIVE2 PB2_N PB2 VDD VSS decoder_predecode_inverter
 XPBDRIVE3 PB3_N PB3 VDD VSS decoder_predecode_inverter
-CW_PB0     PB0 VSS 3.2f
-CW_PB1     PB1 VSS 3.2f
-CW_PB2     PB2 VSS 3.2f
-CW_PB3     PB3 VSS 3.2f
 * delayed enables and their lines along the decoder
-XWLEDELAY  WLE  WLE_DELAYED  VDD VSS decoder_enable_delay
-XWWLEDELAY WWLE WWLE_DELAYED VDD VSS decoder_enable_delay
-CW_WLE     WLE_DELAYED  VSS 3.2f
-CW_WWLE    WWLE_DELAYED VSS 3.2f
+XWLEDELAY  WLE  WLE_DELAYED  WLE_LINE  VDD VSS decoder_enable_delay
+XWWLEDELAY WWLE WWLE_DELAYED WWLE_LINE VDD VSS decoder_enable_delay
 
 * WL rows
 XWLGATE0  PA0 PB0 WLE_DELAYED WL0_N VDD VSS decoder_row_nand3

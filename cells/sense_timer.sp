@@ -26,8 +26,12 @@ XP  OUT    IN VDD    VDD sg13_lv_pmos w=2.00u l=0.13u  ; WWL driver PMOS, so the
 .subckt sense_timer WLE SNE RWWL SAE RWL_LOW VDD VSS
 
 * replica enable delay and its row-gate line
-XDELAY   WLE     DELAYED  VDD VSS decoder_enable_delay
-CW_DELAYED DELAYED VSS 3.2f
+* The wire loads are those of the drawn decoder's WLE_LINE and WLE_DELAYED
+* (extracted, signoff/rawhide_row_decoder.toml), so the replica row rises with
+* a real word line.
+XDELAY     WLE     DELAYED  LINE VDD VSS decoder_enable_delay
+CW_LINE    LINE    VSS 32.7f
+CW_DELAYED DELAYED VSS 45.6f
 XLOAD1   VSS VSS DELAYED SPARE1  VDD VSS decoder_row_nand3
 XLOAD2   VSS VSS DELAYED SPARE2  VDD VSS decoder_row_nand3
 XLOAD3   VSS VSS DELAYED SPARE3  VDD VSS decoder_row_nand3

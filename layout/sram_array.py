@@ -10,24 +10,11 @@ from pathlib import Path
 
 import gdstk
 
+from layers import (ACTIV, CONT, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TEXT_M1, TEXT_M2,
+                    VIA, VIA1, VIA2, label, rect, square)
+
 ROWS = 16
 COLUMNS = 16
-
-# ----------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ----------------------------------------------------------------------------
-ACTIV    = (1, 0)
-GATPOLY  = (5, 0)
-CONT     = (6, 0)
-METAL1   = (8, 0)
-PSD      = (14, 0)
-VIA1     = (19, 0)
-METAL2   = (10, 0)
-VIA2     = (29, 0)
-METAL3   = (30, 0)
-NWELL    = (31, 0)
-TEXT_M1  = (8, 25)
-TEXT_M2  = (10, 25)
 
 # ----------------------------------------------------------------------------
 # Pitches (um)
@@ -37,8 +24,6 @@ CELL_WIDTH       = 2 * HALF_WIDTH
 CELL_HEIGHT      = 3.065
 PRECHARGE_HEIGHT = 1.80
 TIE_HEIGHT       = 1.55
-CONTACT          = 0.16
-VIA              = 0.19
 
 # Bitlines, from the cell's left edge
 BITLINE_X        = 0.56
@@ -59,20 +44,6 @@ STRAP_WIDTH      = 0.20
 # Far-end contacts, from the array's right edge
 FAR_CONTACT_X    = 0.30           # poly to Metal1, before the supply straps
 FAR_STACK_X      = 3.30           # Via1 and Via2, beyond them
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-# Port labels go in the top cell, on the port's own metal: lvs ignores text in
-# a subcell or on the TEXT layer.
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
 
 # ----------------------------------------------------------------------------
@@ -212,6 +183,20 @@ def precharge():
 # ----------------------------------------------------------------------------
 # Array
 # ----------------------------------------------------------------------------
+def row_origins():
+    """Lower edges of rows 0-16 (16 is the replica row) and of the three tie rows."""
+    rows, ties = [], []
+    y = PRECHARGE_HEIGHT
+    for row in range(ROWS + 1):
+        if row in (0, ROWS // 2):
+            ties.append(y)
+            y += TIE_HEIGHT
+        rows.append(y)
+        y += CELL_HEIGHT
+    ties.append(y)
+    return rows, ties
+
+
 def tie_row(cell, y, width):
     """Substrate ties between the NWell stripes, NWell ties inside them."""
     for boundary in range(COLUMNS + 1):
@@ -312,20 +297,12 @@ def sram_array():
     vdd_rails.append(0.29)
 
     # Rows 0-7, a tie row, rows 8-15 and the replica row; odd rows are mirrored
-    y = PRECHARGE_HEIGHT
-    row_origin = []
-    for row in range(ROWS + 1):
-        if row in (0, ROWS // 2):
-            ties = tie_row(top, y, width)
-            vss_rails += ties[0]
-            vdd_rails += ties[1]
-            y += TIE_HEIGHT
-        row_origin.append(y)
-        y += CELL_HEIGHT
-    ties = tie_row(top, y, width)
-    vss_rails += ties[0]
-    vdd_rails += ties[1]
-    height = y + TIE_HEIGHT
+    row_origin, tie_origin = row_origins()
+    for y in tie_origin:
+        ties = tie_row(top, y, width)
+        vss_rails += ties[0]
+        vdd_rails += ties[1]
+    height = tie_origin[-1] + TIE_HEIGHT
 
     for row, origin in enumerate(row_origin):
         cell = replica if row == ROWS else bitcell

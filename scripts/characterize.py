@@ -312,20 +312,10 @@ def subcircuit(text, name):
     return found.group(0)
 
 
-def margin_cells(kind, netlist, root=ROOT):
-    """Subcircuits of a margin bench, from the netlist, or from the schematic under cells/ where the netlist
-    lacks one (st2_cell is not among the characterize bench's cells)."""
+def margin_cells(kind, netlist):
+    """Subcircuits of a margin bench, from the netlist; a cell missing from it fails."""
     text = Path(netlist).read_text(errors="replace")
-    parts = []
-    for name in MARGIN_CELLS[kind]:
-        try:
-            parts.append(subcircuit(text, name))
-        except CharacterizeError:
-            schematic = root / "cells" / f"{name}.sp"
-            if not schematic.is_file():
-                raise
-            parts.append(subcircuit(schematic.read_text(), name))
-    return "\n".join(parts)
+    return "\n".join(subcircuit(text, name) for name in MARGIN_CELLS[kind])
 
 
 def bench_circuit(path, root=ROOT):
@@ -673,17 +663,22 @@ def analyse(folder, supplies, controller):
         parameters[f"{stage}_alpha"] = alpha
         fits[stage] = worst_pct
 
-    parameters.update(failure_supplies(folder / "margins"))
-    return parameters, measured, fits
+    margins = margin_tables(folder / "margins")
+    parameters.update(failure_supplies(margins))
+    return parameters, measured, fits, margins
 
 
-def failure_supplies(folder):
-    """read_fail_v, hold_fail_v and write_fail_v from the margin tables in folder.
+def margin_tables(folder):
+    """Figures of the read, hold and write margin tables in folder, by bench."""
+    return {kind: margin_figures(Path(folder, f"{kind}_margins.csv"), kind) for kind in MARGIN_BENCHES}
+
+
+def failure_supplies(figures):
+    """read_fail_v, hold_fail_v and write_fail_v from the figures of the margin tables.
 
     A write is kept only where the cell also holds, so write_fail_v is the higher of the write and hold
     boundaries. A write margin that passes at every supply tried must do so at or below the hold boundary.
     """
-    figures = {kind: margin_figures(Path(folder, f"{kind}_margins.csv"), kind) for kind in MARGIN_BENCHES}
     hold = figures["hold"]["hold_fail_v"]
     write = figures["write"].get("write_fail_v")
     if write is None:
@@ -764,13 +759,13 @@ def main(argv=None):
         supplies = fit_supplies(corner_vdd)
         run_decks(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), supplies, args.jobs)
         controller = controller_point(os.environ["SIGNOFF_PROCESS"], corner_vdd, os.environ["SIGNOFF_TEMP"])
-        parameters, measured, fits = analyse(folder, supplies, controller)
+        parameters, measured, fits, margins = analyse(folder, supplies, controller)
         out = Path(args.out) if args.out else Path(args.dir, "rawhide.params")
         write_parameters(out, parameters, args.corner, os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_TEMP"],
                          {supply: delays for supply, (delays, _) in measured.items()})
         rows = {}
-        for kind in MARGIN_BENCHES:
-            for name, value in margin_figures(folder / "margins" / f"{kind}_margins.csv", kind).items():
+        for figures in margins.values():
+            for name, value in figures.items():
                 rows["write_margin_fail_v" if name == "write_fail_v" else name] = value
     except (CharacterizeError, controller_table.TableError, ValueError, OSError) as error:
         print(f"characterize: {error}", file=sys.stderr)

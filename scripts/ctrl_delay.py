@@ -118,7 +118,7 @@ def worst_delays(delays):
     return each, slowest
 
 
-def read_waveform(path):
+def read_waveform(path, end_ns=STOP_NS):
     """Columns of an ngspice wrdata file written with one time column and vector names: v(x) becomes x."""
     lines = Path(path).read_text().splitlines()
     if not lines:
@@ -140,10 +140,11 @@ def read_waveform(path):
         values[0] *= 1e9
         for name, value in zip(header, values):
             columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise DelayError(f"{path}: fewer than two points")
-    if columns["time"][-1] < STOP_NS - 1:
-        raise DelayError(f"{path}: ends at {columns['time'][-1]:.1f} ns")
+    times = columns["time"]
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise DelayError(f"{path}: time does not increase")
+    if times[-1] < end_ns - 0.5:
+        raise DelayError(f"{path}: ends at {times[-1]:.1f} ns, {end_ns:g} ns expected")
     return columns
 
 

@@ -6,7 +6,6 @@
 
 import argparse
 import bisect
-import math
 import os
 import subprocess
 import sys
@@ -72,37 +71,6 @@ def edge_ns(slot):
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-def read_waveform(path, end_ns):
-    """Columns of an ngspice wrdata file with vector names, time in ns."""
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise SetupHoldError(f"{path} is empty")
-    header = [word[2:-1].lower() if word.startswith("v(") and word.endswith(")") else word.lower()
-              for word in lines[0].split()]
-    if not header or header[0] != "time" or len(set(header)) != len(header):
-        raise SetupHoldError(f"{path}: header is not time and distinct names")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise SetupHoldError(f"{path}, line {number}: {len(words)} columns, {len(header)} expected")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SetupHoldError(f"{path}, line {number}: not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise SetupHoldError(f"{path}, line {number}: not finite")
-        values[0] *= 1e9
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise SetupHoldError(f"{path}: time does not increase")
-    if times[-1] < end_ns - 0.5:
-        raise SetupHoldError(f"{path}: ends at {times[-1]:.1f} ns, {end_ns:g} ns expected")
-    return columns
-
-
 def value_at(times, values, time):
     index = bisect.bisect_left(times, time)
     if index == 0 or index >= len(times):
@@ -128,7 +96,10 @@ def registered(waves, vdd, group, pin, slots):
 
 def measure_round(waveform, vdd, slots=len(TRIALS)):
     """Registered value of every tested pin at each trial edge of one round."""
-    waves = read_waveform(waveform, stop_ns(slots))
+    try:
+        waves = ctrl_delay.read_waveform(waveform, stop_ns(slots))
+    except DelayError as error:
+        raise SetupHoldError(str(error)) from None
     return {pin: registered(waves, vdd, group, pin, slots)
             for group, spec in GROUPS.items() for name in spec["tested"] for pin in CLASSES[name]}
 

@@ -2,18 +2,13 @@
 # ============================================================================
 # gen_netlists.py  Types out the array and core netlists
 # ============================================================================
-"""Write cells/sram_array.sp and cells/rawhide_core.sp. Both are generated: edit this script, not them."""
+"""Write cells/sram_array.sp, cells/rawhide_core.sp and the column strips, all generated from here."""
 
 import argparse
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-
-# Estimated Metal2 loads of the column-wide enables, 0.1 fF/um over the drawn 3.5 um column pitch
-WIRE_FF_PER_UM = 0.1
-COLUMN_PITCH_UM = 3.5
-ENABLE_FF = WIRE_FF_PER_UM * COLUMN_PITCH_UM * COLUMNS
 
 RULE = "* " + "=" * 76
 
@@ -89,10 +84,33 @@ def rawhide_core():
         lines.append(f"XSA{column} BL{column} BR{column} SAE OUTP{column} OUTN{column} VDD VSS sense_amp")
         lines.append(f"XSR{column} OUTN{column} OUTP{column} Q{column} VDD VSS sr_latch")
 
-    lines += ["", f"* Wire loads of the column-wide enables, Metal2 estimate"]
-    for net in ("SAE", "WDE", "WDE_N"):
-        lines.append(f"CW_{net} {net} VSS {ENABLE_FF:.1f}f")
+    # The column-wide enables cross every slice of the drawn column strips, so
+    # their wire is in the slices' extracted netlists.
     lines += [".ends rawhide_core", ""]
+    return "\n".join(lines)
+
+
+# Column slices stepped 16 times, for drc and lvs of their abutment. The
+# strips are drawn with a dummy slice at each end, whose devices lvs drops.
+STRIPS = {
+    "write_driver": (["D", "WDE", "WDE_N", "BL", "BR", "VDD", "VSS"], "write drivers"),
+    "sense_amp":    (["BL", "BR", "SAE", "OUTP", "OUTN", "VDD", "VSS"], "sense amplifiers"),
+    "sr_latch":     (["SN", "RN", "Q", "VDD", "VSS"], "output latches"),
+}
+SHARED = {"WDE", "WDE_N", "SAE", "VDD", "VSS"}
+
+
+def strip(cell):
+    pins, what = STRIPS[cell]
+    ports = []
+    for pin in pins:
+        ports += [pin] if pin in SHARED else bus(pin, COLUMNS)
+    lines = banner(f"{cell}_strip.sp", f"16 {what} side by side")
+    lines += [f".include {cell}.sp", ""] + wrap([".subckt", f"{cell}_strip", *ports])
+    for column in range(COLUMNS):
+        nets = [pin if pin in SHARED else f"{pin}{column}" for pin in pins]
+        lines.append(f"X{column} {' '.join(nets)} {cell}")
+    lines += [f".ends {cell}_strip", ""]
     return "\n".join(lines)
 
 
@@ -102,6 +120,8 @@ def main():
     args = parser.parse_args()
     Path(args.out, "sram_array.sp").write_text(sram_array())
     Path(args.out, "rawhide_core.sp").write_text(rawhide_core())
+    for cell in STRIPS:
+        Path(args.out, f"{cell}_strip.sp").write_text(strip(cell))
 
 
 if __name__ == "__main__":

@@ -126,14 +126,15 @@ def main(argv=None):
         vdd = float(environment["VDD"])
         compare = environment["CORNER"] in args.compare.split(",")
 
-        # Transistor read first, since it is the longest run
+        # Transistor read first, since it is the longest run. The block simulations
+        # keep their own jobs beside it, so a lone rerun of this bench (a fault's)
+        # waits for the macro run and not for a queue of short decks.
         supplies = ch.fit_supplies(vdd)
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        with ThreadPoolExecutor(max_workers=2) as pool:
             macro = None
             if compare:
                 macro = pool.submit(ch.run_ngspice, macro_deck(header, netlist), folder / "macro")
-            characterized = pool.submit(ch.run_decks, folder / "characterize", header, netlist, supplies,
-                                        1 if compare else args.jobs)
+            characterized = pool.submit(ch.run_decks, folder / "characterize", header, netlist, supplies, args.jobs)
             failures = []
             for run in (macro, characterized):
                 if run is None:
@@ -146,7 +147,7 @@ def main(argv=None):
             raise ModelCheckError("; ".join(failures))
 
         controller = ch.controller_point(environment["PROCESS"], vdd, environment["TEMP"])
-        parameters, measured, _ = ch.analyse(folder / "characterize", supplies, controller)
+        parameters, measured, _, _ = ch.analyse(folder / "characterize", supplies, controller)
         parameters_path = folder / "rawhide.params"
         ch.write_parameters(parameters_path, parameters, environment["CORNER"], environment["PROCESS"],
                             environment["TEMP"], {supply: delays for supply, (delays, _) in measured.items()})

@@ -226,14 +226,15 @@ def test_subcircuit_takes_the_named_cell():
         ch.subcircuit(text, "st2_cell")
 
 
-def test_margin_cells_fall_back_to_the_schematic(tmp_path):
+def test_margin_cells_come_from_the_netlist_only(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt st2_half BL IN OUT WL WWL VDD VSS\nR1 BL IN 1\n.ends st2_half\n")
+    half = ".subckt st2_half BL IN OUT WL WWL VDD VSS\nR1 BL IN 1\n.ends st2_half\n"
+    netlist.write_text(half + ".subckt st2_cell BL BR WL WWL VDD VSS\nR2 BL BR 1\n.ends st2_cell\n")
     cells = ch.margin_cells("write", netlist)
-    assert "R1 BL IN 1" in cells and ".subckt st2_cell" in cells
-    netlist.write_text("* empty\n")
-    with pytest.raises(ch.CharacterizeError, match="st2_half"):
-        ch.margin_cells("read", netlist, root=tmp_path)
+    assert "R1 BL IN 1" in cells and "R2 BL BR 1" in cells
+    netlist.write_text(half)
+    with pytest.raises(ch.CharacterizeError, match="st2_cell"):
+        ch.margin_cells("write", netlist)
 
 
 # ----------------------------------------------------------------------------
@@ -531,14 +532,16 @@ def boundary_tables(folder, boundaries, write_supplies=None):
 
 
 def test_failure_supplies_known_answer(tmp_path):
-    found = ch.failure_supplies(boundary_tables(tmp_path, {"read": 0.21, "hold": 0.15, "write": 0.28}))
+    tables = boundary_tables(tmp_path, {"read": 0.21, "hold": 0.15, "write": 0.28})
+    found = ch.failure_supplies(ch.margin_tables(tables))
     assert found == {"read_fail_v": pytest.approx(0.21, abs=1e-6), "hold_fail_v": pytest.approx(0.15, abs=1e-6),
                      "write_fail_v": pytest.approx(0.28, abs=1e-6)}
 
 
 @pytest.mark.parametrize("write, hold, expected", [(0.12, 0.15, 0.15), (0.15, 0.12, 0.15)])
 def test_write_failure_supply_is_the_higher_of_write_and_hold(tmp_path, write, hold, expected):
-    found = ch.failure_supplies(boundary_tables(tmp_path, {"read": 0.21, "hold": hold, "write": write}))
+    tables = boundary_tables(tmp_path, {"read": 0.21, "hold": hold, "write": write})
+    found = ch.failure_supplies(ch.margin_tables(tables))
     assert found["write_fail_v"] == pytest.approx(expected, abs=1e-6)
 
 
@@ -546,13 +549,13 @@ def test_write_passing_below_the_hold_boundary_takes_it(tmp_path):
     # every write sample passes at 0.08 V, under the 0.15 V hold boundary
     boundary_tables(tmp_path, {"read": 0.21, "hold": 0.15, "write": 0.02}, write_supplies=[0.08])
     assert ch.margin_figures(tmp_path / "write_margins.csv", "write") == {"write_pass_v": 0.08}
-    assert ch.failure_supplies(tmp_path)["write_fail_v"] == pytest.approx(0.15, abs=1e-6)
+    assert ch.failure_supplies(ch.margin_tables(tmp_path))["write_fail_v"] == pytest.approx(0.15, abs=1e-6)
 
 
 def test_write_passing_only_above_the_hold_boundary_fails(tmp_path):
     boundary_tables(tmp_path, {"read": 0.21, "hold": 0.15, "write": 0.02}, write_supplies=[0.2])
     with pytest.raises(ch.CharacterizeError, match="hold boundary"):
-        ch.failure_supplies(tmp_path)
+        ch.failure_supplies(ch.margin_tables(tmp_path))
 
 
 def test_read_passing_everywhere_fails(tmp_path):
@@ -560,10 +563,10 @@ def test_read_passing_everywhere_fails(tmp_path):
     ch.save_margins(tmp_path / "read_margins.csv",
                     {supply: dict(zip(ch.SAMPLE_SEEDS, (500 + 20 * standard()).tolist())) for supply in (0.3, 0.4)})
     with pytest.raises(ch.CharacterizeError, match="above"):
-        ch.failure_supplies(tmp_path)
+        ch.failure_supplies(ch.margin_tables(tmp_path))
 
 
 def test_missing_hold_table_fails(tmp_path):
     boundary_tables(tmp_path, {"read": 0.21, "write": 0.28})
     with pytest.raises(ch.CharacterizeError, match="hold_margins.csv"):
-        ch.failure_supplies(tmp_path)
+        ch.failure_supplies(ch.margin_tables(tmp_path))
