@@ -19,8 +19,11 @@ sense margin of one column
 * A relative tolerance of 1e-3 moved SAE by 0.2 ns and the split by 50 mV at
 * ss, 1e-4 is within 5 mV of 1e-5. Trapezoidal integration takes a third fewer
 * iterations than gear at 1e-4, and its split lay closer to that of gear at
-* 1e-5 on 10 of the 11 samples compared (design notes 2.3).
-.options method=trap reltol=1e-4 rshunt=1e12 klu noopiter
+* 1e-5 on 10 of the 11 samples compared (design notes 2.3). A little damping
+* of the trapezoidal rule (xmu 0.4 against 0.5) lets an offset decision that
+* hangs near the balance point run on, where one sample at sf stopped with
+* "timestep too small" on the drawn amplifier's output (design notes 1.45).
+.options method=trap reltol=1e-4 rshunt=1e12 klu noopiter xmu=0.4
 
 * Value written into row 0, every other cell holding its complement, and the
 * bitlines left floating from their set levels before each offset decision.

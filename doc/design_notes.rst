@@ -492,6 +492,119 @@ three samples at ss failed with "WL0 was still high when the offset source was c
 signoff/rawhide.toml sense_margin --corner ss --samples 3``). The read now stops at 42 ns, still 1 ns before the
 first SNE pulse of the offset search, and samples 1 to 3 at ss, sf and fs then ran.
 
+1.37 First DRC of the write driver and the latch
+------------------------------------------------
+
+The outer PMOS of both blocks lay 0.11 um from the slice side, inside the NWell and pSD enclosures (NW.c,
+pSD.c), so both layers now reach 0.20 um past the sides. The driver's inverter NMOS gate was 0.22 um from the
+tie implant against 0.30 um (pSD.j), and every row above the VSS rail moved up 0.08 um. The D_N via pad lay
+0.175 um from the D track (M1.b), and the track moved up 0.01 um. Lone Via1 pads of 0.29 um were under the
+Metal1 minimum area (M1.d) and are now 0.29 x 0.32 um. A 0.11 um poly notch beside the latch's STATE pad
+(Gat.b) was filled by drawing its stub at the full pad height. The end slices' ties were 0.09 um2 against
+0.122 um2 (Act.d) and were widened to 0.45 um. LVS passed at the first run for both blocks.
+
+1.38 Latch tie against the sense amplifier's NWell
+--------------------------------------------------
+
+A scratch stack of the array, the driver strip, the sense amplifier strip and the latch strip failed NW.f
+(0.21 um against 0.24 um) between the latch's top substrate tie and the NWell at the sense amplifier's bottom
+edge. The latch grew from 8.50 to 8.56 um, so that its top tie stays 0.27 um below the edge, and the stack then
+passed the kit's DRC. In the same way the sense amplifier's tie implant first ran to its top edge, 0.07 um from
+the write driver's (pSD.b, 0.31 um), and now stops 0.25 um below the edge. XRESETDN's drain pad was 0.080 um2
+of Metal1 against 0.09 um2 (M1.d) and was widened.
+
+1.39 Offset of the drawn cross coupling
+---------------------------------------
+
+The first drawn sense amplifier ran each cross-coupling wire along its own track, one beside the DRAINN
+contacts and one beside the PMOS sources, and the extracted slice showed 8 to 12 mV of systematic offset at tt
+against none on the schematic (bisection on the split of sense_amp_delay, seven runs a point). Averaging
+mirrored capacitor pairs in the extracted netlist traced it to the coupling of each output to the drains and
+to the wells, about 1 mV for each 0.01 fF of imbalance. Each wire now runs on the upper track on its own side
+and on the lower track on the far side. A Metal2 bridge for OUTP left 5 mV, because it lay near the DRAINN
+Metal2, and a poly crossing for OUTN alone gave 9.4 mV, because of its extra poly over the wells. The drawn
+slice crosses OUTP on Metal1 over OUTN on poly, with OUTP's poly pads widened to the same area, and gives 1.3
+to 1.5 mV at tt and ff and 1.7 to 1.9 mV at ss. DRAINN tracks nearer the slice edge balanced the drains better
+but coupled SAE into them, and the ss delay rose to 0.509 ns against the row's 0.5 ns, so they were not kept.
+
+1.40 D feed over the sense amplifier
+------------------------------------
+
+The first floorplan reserved Metal3 at x = 0.85 to 1.25 um of each column slice for the D feed from the macro's
+bottom edge to the write driver. A scratch Metal3 line there over the drawn sense amplifier coupled 0.092 fF to
+DRAINN against 0.017 fF to DRAINP, and the extracted offset rose from 1.4 mV to 5.1 mV with D static and to 11
+mV with D rising at the SAE edge. The same line over the slice centre (x = 1.65 to 1.85 um) coupled 0.041 fF to
+each drain, and the offset stayed within 0.2 mV with D rising at SAE. The write driver now brings D out on
+Metal3 at the slice centre, and the sense amplifier and the latch keep Metal3 free there.
+
+1.41 Comparisons in ngspice control blocks
+------------------------------------------
+
+In a ``let`` line ngspice reads ``>`` as an output redirection, so the first direction check of
+sense_amp_delay stopped with "No such file or directory" and the first row_decoder_delay run was voided. Both
+benches compare with ``lt``, ``gt`` and ``and``.
+
+1.42 First DRC of the drawn row decoder
+---------------------------------------
+
+The first drc of the decoder passed lvs and failed four rules. pSD enclosed the PMOS Activ in NWell by 0.15 um
+against 0.18 um (pSD.c) and now encloses it by 0.20 um. The input pad's poly left a 0.045 um notch beside the
+first finger (Gat.b), so the pad's bar now runs at full height to that finger. Output straps came within 0.10
+um of the rails (M1.b), so output contacts keep 0.18 um clear. The WL output ran 0.14 um from a 0.30 um rail
+(M1.e), so each slice's rail is now 0.20 um and two meet on a 0.40 um seam. Two further runs found an input pad
+under the first PMOS source strap (M1.b) and NWell ending 0.25 um beyond the WL driver's PMOS (NW.c). The pad
+at the join height lost its via, and the right edge moved to 0.35 um beyond the driver. A folded foot first
+left the long lines open at their lower ends, for want of Via2 (lvs).
+
+1.43 Row decoder enable path after extraction
+---------------------------------------------
+
+The enable-to-word-line row of the drawn decoder allows 2.0 ns at ss, against 1.51 ns on the schematic. With a
+flat foot 128 um wide and the long lines at a 0.45 um pitch, the extracted figure was 2.20 ns, because
+neighbouring lines coupled 17 fF each and the enable lines ran up to 97 um across the foot. A three-row foot
+that took the copies' row loads through a band of lines gave 2.47 ns, with 67.7 fF on WLE_LINE. The lines were
+spread to 0.90 um and the copies' loads moved into the row slices, which gave 2.21 ns, and a two-row foot whose
+lower row passes its outputs up through gaps gave 2.04 ns. Timing each stage at ss showed that the copies'
+address inverters lost 0.10 to 0.14 ns each to foot wiring. Foot channels of 0.65 um gave 1.943 ns and of 0.90
+um 1.919 ns, the drawn figure (``signoff sim signoff/rawhide_row_decoder.toml row_decoder_delay --corner ss``).
+
+1.44 Decoder wire against its estimates
+---------------------------------------
+
+The schematic decoder carried 3.2 fF of wire on every predecode line and delayed enable, and the sense timer's
+copy of the enable delay the same. The drawn lines run the 55 um of the strip at a 0.90 um pitch and carry 31 to
+49 fF each (section 3.2). With the extracted decoder beside a timer that kept 3.2 fF, the replica row would rise
+some 0.4 ns before a real word line at ss, and SAE would fire on a smaller split. The timer's copied line and
+delayed enable now carry the drawn decoder's extracted 32.7 fF and 45.6 fF, and the column bench's cut of the
+decoder carries the drawn lines' own values. The first read_timing run at ss with every drawn block extracted
+(``signoff sim signoff/rawhide.toml read_timing --corner ss``) read without error in 6.56 ns at -40 C and 5.84
+ns at 85 C, against 5.86 ns and 5.18 ns before. The same run with the column blocks as schematics, whose SAE
+then carried no wire at all, read in 6.22 ns, and with the decoder as schematic and the columns extracted in
+6.53 ns. The drawn columns therefore add about 0.3 ns. Their own benches account for about 0.1 ns of it
+(section 3.3), and the rest is most likely the SAE line, which carries 48 fF of wire across the strip against
+the 5.6 fF estimated before, but no run separated the two.
+
+1.45 Sense-margin sample stopped on the drawn amplifier
+-------------------------------------------------------
+
+In the CI run of de31b1f, sample 52 of sense_margin at sf stopped with "timestep too small" on OUTP at 49.78 ns,
+inside an offset decision of the search, so the sf rows and the goals on them had no figure. The column then
+carried the extracted sense amplifier, write driver and latch. The same 52 samples were run again with
+``signoff sim signoff/rawhide.toml sense_margin --corner sf --samples 52 -j 3``, once as committed, where sample
+52 stopped again at the same point, and once with the trapezoidal rule damped (``xmu=0.4`` against the default
+0.5), where all 52 ran. The 51 samples that ran both ways moved by 1.0 mV on average and by 4.8 mV at most, one
+step of the 4 mV bisection, for the same CPU (805 s against 798 s for the 52). The bench now runs with
+``xmu=0.4``.
+
+1.46 Controller read start over its table
+-----------------------------------------
+
+The same CI run measured the controller's read start at tt and 0.9 V as 1.1021 ns against 1.102 ns in
+tables/controller_delay.csv, so controller_table_0v9 failed by 0.1 ps. The ctrl_delay bench loads the
+synthesized controller with the row decoder, the sense timer and the enable drivers, which now carry the drawn
+decoder's extracted netlist and the timer's heavier copied lines (1.44). The table was made again with ``make
+controller-table`` (nine ctrl_delay runs, rounded up to the next picosecond).
+
 2 Run time
 ==========
 
@@ -1035,8 +1148,59 @@ has 19 to 26 mV more margin than the read of a 1, so the sign-off rows keep the 
 which is the smaller margin in every case. Each setting costs what the committed bench costs, so running both
 sides in CI would double the bench's 19 to 25 CPU-minutes a corner for no smaller figure.
 
-3 Drawn array
-=============
+2.6 Run time with the drawn periphery
+-------------------------------------
+
+With the row decoder and the column blocks extracted, every macro run got slower. The CPU of each macro bench
+in the CI run of af04634 (schematic periphery) and in that of de31b1f (drawn periphery, same eight-core
+machine, otherwise idle) is given in the table below, as ngspice's analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - af04634
+     - de31b1f
+   * - pattern, each of the eight runs
+     - 46.4 to 50.7 CPU-min
+     - 56.0 to 64.4 CPU-min
+   * - pattern, all eight
+     - 387 CPU-min
+     - 482 CPU-min
+   * - sequences, ss / ff
+     - 24.5 / 22.8 CPU-min
+     - 24.9 / 24.2 CPU-min
+   * - supply_current, tt
+     - 8.7 CPU-min
+     - 11.8 CPU-min
+   * - read_timing, ss at -40 C / 85 C
+     - 4.3 / 4.1 CPU-min
+     - 6.0 / 4.9 CPU-min
+   * - sense_margin, ss / sf / fs, 100 samples
+     - 24.7 / 26.1 / 34.8 CPU-min
+     - 25.9 / 22.7 / 24.1 CPU-min
+
+The two read_timing runs at ss were also made alone on one thread each (``signoff sim signoff/rawhide.toml
+read_timing --corner ss``, a lightly loaded machine): 185.5 and 183.9 s before, 225.9 and 207.5 s after. The
+circuit grew from 14,535 to 14,931 equations and took 9 % more Newton iterations (5,741 against 5,268 on
+average). Runs with only the decoder drawn and with only the columns drawn took 15 % and 8 % more iterations.
+The drawn decoder is 572 device instances against the schematic's 496 (its wide devices are folded into
+fingers) with 2,223 extracted capacitors, and the sense amplifier slice has 13 instances against 11.
+
+The new benches are short. The four configurations of the drawn blocks take 20 to 40 s of wall time each on
+one or two cores (``signoff run signoff/rawhide_NAME.toml``), about 2 CPU-minutes together, and run beside the
+macro's configuration in ``make check``. The model_check bench now gives its block simulations two jobs beside
+the transistor read, so the planted fault's lone rerun of it after the spec took 250 s against 535 s before.
+
+CI on a fresh clone of de31b1f took 5,663 s of wall time (94.4 minutes) and 41,215 s of user CPU (687
+CPU-minutes), with the spec 5,354 s and the fault reruns 250 s after it. The spec is bound by its CPU: 687
+CPU-minutes on eight cores are 86 minutes. CI is therefore 4.4 minutes over its 90-minute target, and it stays
+listed in signoff/pending (bench_cost) with these figures. The xtrtol study of section 2.1 suggests a way back:
+at ``set xtrtol=7`` a pattern cut took 38 % fewer iterations, but moved clk_to_q by 8 %, and no value between 1
+and 7 has been run with gear integration.
+
+3 Drawn layout
+==============
 
 layout/sram_array.py draws st2_half once and places it twice in st2_cell, the second copy mirrored about the
 cell centre, so the two halves match. The cell pitch is 3.50 um by 3.065 um (10.73 um2), and the array with
@@ -1150,6 +1314,175 @@ from 491 mV to 451 mV, against the 5 to 9 mV that the plan expected from 5.6 fF 
 later after WLE falls, so the precharge gap grows from 1.32 ns to 1.41 ns. read_timing at ss rose from 5.83 ns
 to 5.87 ns at -40 C and from 5.15 ns to 5.17 ns at 85 C, with no bit error (``signoff sim signoff/rawhide.toml
 read_timing --corner ss``).
+
+3.1 Column periphery
+--------------------
+
+The column periphery is three strips of pitch-matched slices below the precharge row, from the top the write
+drivers, the sense amplifiers and the output latches, one slice a column, stepped without mirroring at the
+array's 3.50 um. Each script draws one slice and writes it twice: alone under a labelled top cell (the cell
+that the macro benches simulate extracted, sixteen times) and as a strip of an end slice, 16 slices and an end
+slice (the cell NAME_strip of signoff/rawhide_NAME.toml, whose drc and lvs judge the abutment). The bitlines
+continue on Metal2 at x = 0.56 and 2.94 um of each slice through the write driver into the sense amplifier,
+the outputs OUTN and OUTP reach the latch on Metal2 at 1.40 and 2.10 um, Q leaves the latch on Metal3 at 2.45
+um, and D leaves the write driver on Metal3 at the slice centre, where the assembly's feed over the sense
+amplifier and latch couples both halves alike (1.40). The enables cross each slice on Metal1. The strips'
+sizes are given in the table below, from signoff's area figures of the CI run of de31b1f, which include the
+wells that reach 0.20 um past the strips' ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - slice height
+     - strip width
+     - strip area
+   * - write_driver
+     - 6.90 um
+     - 57.8 um
+     - 401.6 um2
+   * - sense_amp
+     - 9.93 um
+     - 63.0 um
+     - 627.6 um2
+   * - sr_latch
+     - 8.56 um
+     - 57.8 um
+     - 498.2 um2
+
+layout/write_driver.py and layout/sr_latch.py each draw one half of their block (the BL side of the driver,
+the set side of the latch) and place it twice in the slice, the second copy mirrored about the slice centre.
+The data inverter of the driver and the output inverter of the latch sit on the centre line with their gates
+along y. The driver holds, from the bottom, the VSS rail, the inverter NMOS, the NMOS stacks, the WDE and
+WDE_N lines, the PMOS stacks, the inverter PMOS and the VDD rail, and its NWell runs up to its top edge and
+joins the precharge row's. The latch has its input and output inverters in a lower row and the NOR pair in an
+upper, flipped row that shares the VDD rail. Its two VSS rails are joined on Metal3 at x = 0.40 and 3.10 um.
+Both strips end in a 0.90 um end slice of rails and ties.
+
+layout/sense_amp.py draws every gate of the StrongARM vertically, and each device of a matched pair is the
+mirror image of its partner about the slice centre, with the same gate orientation and surroundings. From the
+top the slice holds the substrate tie under the VSS rail, the tail under the SAE line, one diffusion strip with
+the input pair and a 2.00 um finger of the NMOS cross pair, which share TAIL at the centre, then the 1.00 um
+finger of the cross pair, the cross-coupling tracks, and in the NWell the PMOS cross pair, the reset devices
+and the VDD rail. The end slices of its strip are dummies that repeat every device with its terminals on its
+own rail, so that every real pair has neighbours of the same pattern, and lvs drops them. The extracted slice
+has 1.3 to 1.9 mV of systematic offset (1.39).
+
+The extracted wiring of one slice, capacitance only, is given in the table below, as the sum of the capacitors
+on each net in the netlists of each configuration's pex, with the figure across the 16 slices of the strip.
+The schematic periphery carried 5.6 fF on each of SAE, WDE and WDE_N for the whole row of columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - one slice
+     - across the strip
+   * - SAE
+     - 3.80 fF
+     - 48.1 fF
+   * - WDE, WDE_N
+     - 1.30 fF, 1.33 fF
+     - 20.7 fF, 21.1 fF
+   * - OUTN, OUTP
+     - 3.09 fF, 3.10 fF
+     - 3.2 fF a column
+   * - whole slice: write_driver, sr_latch
+     - 7.12 fF, 7.50 fF
+     - 107.9 fF, 117.1 fF
+
+3.2 Row decoder
+---------------
+
+layout/row_decoder.py draws the decoder of cells/row_decoder.sp as one flat cell whose right edge is placed
+1.20 um left of the array, in the array's own vertical frame. Beside the array there is one 3.065 um row slice
+for each of rows 0 to 15 at the array's row origins, odd rows mirrored about their centre, and a 1.55 um tie
+slice at each of the array's three tie rows, so that every row's WL and WWL leave on Metal1 at the heights of
+the array's own lines. The replica row's slot holds only rails, for the sense timer's replica driver. A row
+slice holds, from the left, a NAND3 that loads a copied line, the WWL NAND3 and driver, and the WL NAND3 and
+driver. VSS runs at the bottom edge and VDD at the top, so a mirrored pair shares one 0.40 um rail, with the
+ties on the seams. The eight predecode lines, the two copied lines and the two delayed enables run on Metal2 at
+a 0.90 um pitch from the foot to row 15, and each row takes its inputs from them on Metal3. WLE_LINE loads the
+even rows and WWLE_LINE the odd ones, so each copy carries its eight NAND3 inputs along the strip as a real
+predecode line does. The foot below the strip holds the address inverters, the predecoders and the two enable
+delays in two rows of gates over channels of Metal3 tracks, with A0 to A3, WLE and WWLE at its bottom edge.
+
+The strip is 25.74 um wide from y = 1.80 to 58.56 um, the foot 53.9 by 32.2 um, and the cell covers 6,890 um2
+(signoff's area figure, CI run of de31b1f). The extracted wiring of the long lines is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - estimate before
+   * - PA0 to PA3, PB0 to PB3
+     - 30.5 to 34.0 fF
+     - 3.2 fF
+   * - WLE_LINE, WWLE_LINE
+     - 32.7 fF, 35.5 fF
+     - 3.2 fF
+   * - WLE_DELAYED, WWLE_DELAYED
+     - 45.6 fF, 49.4 fF
+     - 3.2 fF
+
+With the address changing from row 0 to row 15 together with the enables (a scratch bench, not committed), the
+copied line settled 83 ps before the slowest predecode line (PB3) at ss on the extracted layout and 21 ps
+before it on the schematic, and the delayed enable followed PB3 by 0.34 ns at ss and 73 ps at ff. The margin of
+the enable delay therefore comes from its AND's two stages, not from the copy. The old row's WL stayed below
+0.03 % and its WWL below 0.44 % of VDD.
+
+3.3 Block rows
+--------------
+
+Each drawn block has a configuration of its own, signoff/rawhide_NAME.toml, with drc, lvs and extraction of
+its cells and one row on the block alone at tt, ss and ff, from a short bench that drives it through kit
+buffers or 1 kohm and loads it with its next stage. The figures are given in the table below, from the CI run
+of de31b1f (extracted) and from ``signoff sim signoff/rawhide_NAME.toml BENCH --corner X --schematic`` before the
+layouts (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration, row
+     - tt schematic / extracted
+     - ss schematic / extracted
+     - ff schematic / extracted
+     - limit
+   * - rawhide_write_driver, bitline_low (WDE to the low bitline at 10 % of VDD)
+     - 0.167 / 0.173 ns
+     - 0.478 / 0.507 ns
+     - 0.135 / 0.140 ns
+     - 1.0 ns
+   * - rawhide_sense_amp, sae_to_output (SAE to the falling output, 100 mV)
+     - 0.197 / 0.207 ns
+     - 0.413 / 0.447 ns
+     - 0.176 / 0.183 ns
+     - 0.5 ns
+   * - rawhide_sr_latch, q_disturb (move of a kept Q)
+     - 0.96 / 1.97 mV
+     - 0.96 / 1.32 mV
+     - 0.78 / 2.24 mV
+     - 50 mV
+   * - rawhide_sr_latch, input_to_q (stretch, output to Q)
+     - 0.324 / 0.338 ns
+     - 1.070 / 1.132 ns
+     - 0.239 / 0.246 ns
+     - 0.4 ns (stretch)
+   * - rawhide_row_decoder, enable_to_word_line (WLE or WWLE to row 15 at 90 %)
+     - 0.515 / 0.619 ns
+     - 1.510 / 1.919 ns
+     - 0.377 / 0.438 ns
+     - 2.0 ns
+
+The write driver's bench loads its column with 16 schematic cells, the precharge device and the largest
+extracted bitline wiring of the drawn array (9.8 fF a bitline, 6.9 fF on WWL). The latch's bench drives it from a
+schematic sense amplifier with SAE through sg13g2_buf_2, and its row is the move of a kept Q with a 20 mV split.
+Its delay from the sense amplifier's output to Q is printed as a stretch row against its 0.4 ns budget, which
+the schematic already missed (1.13, signoff/pending block_budgets). The decoder's bench holds the address on
+row 15, the row farthest from the foot, with sixteen schematic cells and 13.8 fF and 14.3 fF of strap wire on
+WL15 and WWL15, and 20 fF and 28 fF on every other line (the charge one row of cells drew in a schematic run,
+plus the wire). It fails the row if an unselected line rises above 10 % of VDD.
 
 4 Leakage budget
 ================
