@@ -54,7 +54,7 @@ check: netlists stimulus cosim layout
 	echo; echo "== verdicts =="; \
 	for name in rawhide rawhide_array rawhide_schematic $(BLOCK_CONFIGS); do \
 	    verdict=$$(tail -n 1 $(CHECK_LOGS)/$$name.log 2>/dev/null); \
-	    [ "$$verdict" = "SIGNOFF PASS" ] || status=1; \
+	    case "$$verdict" in "SIGNOFF PASS "*) ;; *) status=1 ;; esac; \
 	    printf '%-22s %s\n' "$$name" "$${verdict:-no log}"; \
 	done; \
 	exit $$status

@@ -13,8 +13,10 @@ and retention RAM of a microcontroller that lowers its core supply in sleep.
 
 One row holds one word, so there is no column multiplexer. A cycle controller, synthesised from SystemVerilog
 into the kit's standard cells, makes the precharge, word-line, write and sense enables from CLK and the
-strobes. The array and its precharge row are drawn (3,540 um2 with the replica and tie rows). The periphery is
-given as transistor schematics.
+strobes. The array with its precharge row (3,540 um2 with the replica and tie rows), the row decoder and the
+column periphery (write drivers, sense amplifiers and output latches) are drawn, in brackets below, and
+simulated from their extracted layouts. The control blocks (sense timer, precharge driver and write-enable
+driver) are given as transistor schematics. The drawn blocks are not yet assembled into one core.
 
 .. code-block:: text
 
@@ -22,10 +24,10 @@ given as transistor schematics.
       |
     rawhide_ctrl ---- PCH WLE WWLE WDE SNE, registered A and D --->
       |
-      +--> pch_driver ---- PCH_N ----> precharge row (16 x precharge and equalize)
-      +--> row_decoder --- WL[15:0], WWL[15:0] --> array (16 x 16 ST-2 cells, replica row)
-      +--> wde_driver ---- WDE, WDE_N --> 16 x tri-state write driver --> BL/BR[15:0]
-      +--> sense_timer --- SAE --> 16 x StrongARM sense amplifier --> 16 x SR latch --> Q[15:0]
+      +--> pch_driver ---- PCH_N ----> [precharge row (16 x precharge and equalize)]
+      +--> [row_decoder] - WL[15:0], WWL[15:0] --> [array (16 x 16 ST-2 cells, replica row)]
+      +--> wde_driver ---- WDE, WDE_N --> [16 x tri-state write driver] --> BL/BR[15:0]
+      +--> sense_timer --- SAE --> [16 x StrongARM sense amplifier] --> [16 x SR latch] --> Q[15:0]
                 \--------- RWL_LOW (replica word line low) --> pch_driver, wde_driver
 
 2 Pins
@@ -178,17 +180,17 @@ unless stated.
      - 40 MHz, 50 % duty cycle
      - specification
    * - access time, CLK to valid Q
-     - 5.88 ns at most
+     - 6.59 ns at most
      - ss, 0.9 V, -40 C
-     - extracted array, schematic periphery, controller as kit-cell transistors (section 6.1)
+     - extracted array and drawn periphery, schematic control blocks, controller as kit-cell transistors (section 6.1)
    * - access time of the slowest bit, fastest corner
-     - 1.62 ns
+     - 1.77 ns
      - ff, 1.32 V, 85 C
      - as above
    * - output hold, CLK to the earliest Q change
-     - 1.03 ns at least
+     - 1.18 ns at least
      - ff, 1.32 V, 85 C, earliest bit of every read; every corner in section 6.2
-     - extracted array, schematic periphery, controller delay left out
+     - extracted array and drawn periphery, controller delay left out
    * - input setup / hold at the controller's pins
      - 1.10 / 0.28 ns
      - kit's slow Liberty corner (1.08 V, 125 C)
@@ -269,10 +271,12 @@ The ss and ff corners also take the kit's worst-case and best-case resistors and
 -----------
 
 Every figure below names its source and the run that made it. "extracted" is the drawn array with its replica
-and precharge rows, simulated from its extracted layout (capacitance only), beside the schematic periphery and
-the controller; "schematic" is the SPICE netlists of cells/ alone; "model" is the real-number SystemVerilog
-model of section 6.5; "layout" is the drawn array itself. CI is ``.ci/run`` on a fresh clone with an empty
-HOME, which runs ``make check``; the figures of this datasheet are from its run on commit af04634 unless a
+and precharge rows, the drawn row decoder and the drawn write drivers, sense amplifiers and output latches,
+each simulated from its extracted layout (capacitance only), beside the schematic control blocks (sense
+timer, precharge driver and write-enable driver) and the controller; "schematic" is the SPICE netlists of
+cells/ alone; "model" is the real-number SystemVerilog model of section 6.5; "layout" is the drawn blocks
+themselves. CI is ``.ci/run`` on a fresh clone with an empty
+HOME, which runs ``make check``; the figures of this datasheet are from its run on commit de31b1f unless a
 section names another run. Each access time is CLK to Q of the macro plus the controller's read start at the
 same point (section 6.6), or 0.5 ns where that is larger. Statistical figures are the mean less 4 sigma of 100
 fixed-seed mismatch samples. No figure depends on a trim, because the macro has none (section 9).
@@ -281,7 +285,7 @@ fixed-seed mismatch samples. No figure depends on a trim, because the macro has 
 ----------------------------
 
 The pattern test writes a checkerboard, its inverse and address-in-data into every word at 40 MHz, and reads
-each back. Its results are given in the table below (extracted array, CI run of af04634).
+each back. Its results are given in the table below (extracted array and periphery, CI run of de31b1f).
 
 .. list-table::
    :header-rows: 1
@@ -308,56 +312,56 @@ each back. Its results are given in the table below (extracted array, CI run of 
      - (0.9 V)
      - 0
    * - read access, own supply (ns)
-     - 2.03
-     - 5.88
-     - 1.62
-     - 4.29
-     - 3.89
+     - 2.26
+     - 6.59
+     - 1.77
+     - 4.72
+     - 4.40
      - 8 at 0.9 V
    * - read access, 0.9 V (ns)
-     - 4.01
-     - 5.88
-     - 2.93
-     - 4.29
-     - 3.89
+     - 4.49
+     - 6.59
+     - 3.25
+     - 4.72
+     - 4.40
      - 8
    * - earliest Q change after CLK, own supply (ns)
-     - 1.37
-     - 4.00
-     - 1.03
-     - 2.93
-     - 2.65
-     -
+     - 1.61
+     - 4.71
+     - 1.18
+     - 3.37
+     - 3.17
+     - 
    * - earliest Q change after CLK, 0.9 V (ns)
-     - 2.72
-     - 4.00
-     - 2.01
-     - 2.93
-     - 2.65
-     -
+     - 3.21
+     - 4.71
+     - 2.33
+     - 3.37
+     - 3.17
+     - 
    * - smallest gap, far-end WWL low to precharge on (ns)
-     - 0.78
-     - 2.07
-     - 0.63
-     - 1.58
-     - 1.51
+     - 0.82
+     - 2.15
+     - 0.66
+     - 1.66
+     - 1.59
      - 0.1 at least (project)
    * - smallest gap, precharge off to write drive on and write drive off to precharge on (ns)
      - 0.21
-     - 0.38
-     - 0.21
-     - 0.34
      - 0.37
+     - 0.20
+     - 0.34
+     - 0.36
      - 0.1 at least (project)
    * - highest WL or WWL of a row not accessed (% of VDD)
-     - 4.6
-     - 3.6
-     - 5.3
-     - 4.6
-     - 3.6
+     - 3.9
+     - 3.7
+     - 5.1
+     - 4.4
+     - 3.4
      - 10 at most (project)
 
-At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 5.84 ns. Read access is
+At tt and 0.8 V (a stretch row) the pattern test has no bit error and the access time is 6.52 ns. Read access is
 the time from CLK at the pin to the last Q bit past half the supply, plus the controller's read start
 (section 6.6). The earliest Q change is the first expected Q crossing of half the supply after CLK over every
 read and bit, with the controller's delay left out, so a real controller can only make it later. It is the
@@ -368,7 +372,7 @@ taken with PCH_N at VDD less the precharge PMOS threshold and WDE at the write d
 -------------------
 
 The margins of the schematic cell are given in the table below as mean less 4 sigma of 100 samples, with the
-mean and sigma beside it (CI run of af04634). The read butterfly is taken with the bitlines clamped at VDD,
+mean and sigma beside it (CI run of de31b1f). The read butterfly is taken with the bitlines clamped at VDD,
 which is the worst case of read disturbance, and the hold butterfly with the bitlines at VDD and at VSS, the
 smaller being kept.
 
@@ -414,7 +418,7 @@ smaller being kept.
 6.4 Supply current and leakage
 ------------------------------
 
-Supply current and leakage are given in the table below (CI run of af04634).
+Supply current and leakage are given in the table below (CI run of de31b1f).
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +430,7 @@ Supply current and leakage are given in the table below (CI run of af04634).
      - source
    * - mean supply current, alternating checkerboard read and write, controller excluded
      - tt, 1.2 V, 27 C, 40 MHz
-     - 65.1 uA
+     - 75.2 uA
      - 150 uA
      - extracted
    * - leakage of array and precharge row, word lines low, precharge off
@@ -460,13 +464,13 @@ bench. Its figures are given in the table below.
      - limit
      - source
    * - model access against the transistors, read timing sequence
-     - 0.60 % (model 1.998 ns, transistors 2.010 ns)
+     - 0.04 % (model 2.243 ns, transistors 2.242 ns)
      - 15 %
-     - model against extracted array, model_check bench at tt, CI run of af04634
+     - model against extracted array and periphery, model_check bench at tt, CI run of de31b1f
    * - model access
-     - 5.85 ns
+     - 6.59 ns
      - 8 ns (stretch row)
-     - model, ss, 0.9 V, model_check bench at ss, CI run of af04634
+     - model, ss, 0.9 V, model_check bench at ss, CI run of de31b1f
 
 The model's failure supplies are the supplies at which the cell's read SNM, hold SNM and write margin, taken as
 mean less 4 sigma of 100 mismatch samples, reach zero. Below them the model returns an unknown read, loses every
@@ -503,7 +507,8 @@ characterize bench at each corner, ``make model-params`` on the sources of this 
 
 A write is kept only where the cell also holds, so the write failure supply is never below the hold failure
 supply. The model also gives an unknown read below the highest fitted threshold of its read path (0.57 V at tt,
-0.64 V at ss), which comes from its fit between 0.9 V and 1.32 V. None of these is an operating limit of the
+0.64 V at ss, from the parameters of commit ef13454, characterized with the schematic periphery), which comes
+from its fit between 0.9 V and 1.32 V. None of these is an operating limit of the
 macro, which is set by the periphery and given in section 5.
 
 6.6 Controller
@@ -511,7 +516,7 @@ macro, which is set by the periphery and given in section 5.
 
 The controller is synthesised into the kit's standard cells by the stock OpenROAD flow (scripts/ctrl_flow.sh)
 at 40 MHz, and its timing is checked at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of af04634; the
+corners with a 5 % derate. Its figures are given in the table below (ctrl_flow bench, CI run of de31b1f; the
 cell count and the pin setup and hold from OpenSTA on the routed database of an earlier run of the same flow,
 design notes 7.1).
 
@@ -603,7 +608,7 @@ that the input may change before the CLK rise. The netlist has no clock tree, an
 -------------------
 
 The project's own benches cover findings of the design review that no row of the specification reaches. Their
-results are given in the table below (CI run of af04634).
+results are given in the table below (CI run of de31b1f).
 
 .. list-table::
    :header-rows: 1
@@ -620,27 +625,27 @@ results are given in the table below (CI run of af04634).
      - extracted
    * - read access of the first read after retention
      - ss / ff
-     - 5.86 / 1.59 ns
+     - 6.57 / 1.74 ns
      - 8 ns
      - extracted
    * - read access, one write and two reads
      - ss, 0.9 V, -40 C / 85 C
-     - 5.86 / 5.18 ns
+     - 6.56 / 5.84 ns
      - 8 ns
      - extracted
    * - bitline split at SAE less the sense amplifier offset, mean less 4 sigma
      - ss / sf / fs
-     - 231 / 230 / 389 mV
+     - 254 / 250 / 437 mV
      - 50 mV
-     - schematic column, extracted wire loads of the strapped array
+     - column with the extracted write driver, sense amplifier and latch, schematic cells and control blocks, extracted wire loads of the strapped array and the drawn decoder's enable lines, CI run of 0323962
    * - sense amplifier input offset, sigma
      - ss / sf / fs
-     - 12.8 / 13.1 / 13.2 mV
+     - 14.2 / 13.8 / 12.8 mV
      -
-     - schematic
+     - extracted sense amplifier, CI run of 0323962
    * - smallest precharge gap / highest unselected WL or WWL, retention included
      - ss and ff
-     - 0.63 ns / 5.2 % of VDD
+     - 0.66 ns / 5.1 % of VDD
      - 0.1 ns at least / 10 % at most
      - extracted
 
@@ -656,9 +661,12 @@ action of the cell.
 
 The read access time against supply at each corner, from the model with the parameters characterized at that
 corner, is shown below (``make datasheet-plots``, generated by scripts/plot_datasheet.py from the sweep of
-scripts/model_records.py). Each corner keeps its process and temperature while the supply is swept. The model
-agrees with the transistors within 2.1 % where both exist, except ff at 0.9 V (4.4 % high, design notes 8.4), and
-extrapolates below 0.9 V. At ss the access stays within 8 ns down to 0.84 V.
+scripts/model_records.py). The parameters are those of commit ef13454, characterized with the schematic
+periphery, and the curves have not been made again with the drawn periphery, which lengthens the access at ss
+and 0.9 V by 0.7 ns (section 6.2). Each corner keeps its process and temperature while the supply is swept.
+With those parameters the model agreed with the transistors within 2.1 % where both existed, except ff at 0.9 V
+(4.4 % high, design notes 8.4), and it extrapolates below 0.9 V. At ss the access stayed within 8 ns down to
+0.84 V.
 
 .. image:: datasheet_access.png
 
@@ -666,6 +674,13 @@ The drawn array is shown below (``make layout-plot``, generated by scripts/plot_
 layout/sram_array.py writes).
 
 .. image:: sram_array_layout.png
+
+The drawn blocks placed by abutment are shown below (``make core-plot``, generated by scripts/plot_layout.py
+from the placement that layout/core_view.py writes). The array is at the upper right, the write driver, sense
+amplifier and latch strips are below it, and the row decoder is to its left, with its predecoders and enable
+delays in the foot at the lower left. The blocks are not yet joined, and the control blocks are not drawn.
+
+.. image:: core_layout.png
 
 8 Layout
 ========
@@ -689,12 +704,72 @@ The drawn array is given in the table below.
      - layout
    * - DRC in the kit's deck
      - 0 errors
-     - layout, CI run of af04634
+     - layout, CI run of de31b1f
    * - LVS against cells/sram_array.sp
      - match
-     - layout, CI run of af04634
+     - layout, CI run of de31b1f
 
-The periphery is not drawn. Its area is not given.
+The drawn periphery is given in the table below. Each area is signoff's figure for the block's cell, which
+includes the wells that reach past the block's edges (layout, CI run of de31b1f). Each block passed DRC in
+the kit's deck and LVS against its schematic in its own configuration, signoff/rawhide_NAME.toml, the column
+blocks also as a strip of 16 slices between end slices. The control blocks (sense timer, precharge driver and
+write-enable driver) are not drawn, and their area is not given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - drawn as
+     - area
+   * - write drivers
+     - 16 slices of 3.50 x 6.90 um with end slices
+     - 402 um2
+   * - sense amplifiers
+     - 16 slices of 3.50 x 9.93 um between dummy slices
+     - 628 um2
+   * - output latches
+     - 16 slices of 3.50 x 8.56 um with end slices
+     - 498 um2
+   * - row decoder
+     - 25.7 um strip of 16 row slices and 3 tie slices beside the array, and a 53.9 x 32.2 um foot
+     - 6,890 um2 (bounding box)
+
+The row of each drawn block is given in the table below, on the block alone at tt, ss and ff (extracted, CI
+run of de31b1f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - write driver, WDE to the low bitline at 10 % of VDD
+     - 0.173 ns
+     - 0.507 ns
+     - 0.140 ns
+     - 1.0 ns
+   * - sense amplifier, SAE to the falling output with 100 mV of split
+     - 0.207 ns
+     - 0.447 ns
+     - 0.183 ns
+     - 0.5 ns
+   * - output latch, largest move of a kept Q
+     - 1.97 mV
+     - 1.32 mV
+     - 2.24 mV
+     - 50 mV
+   * - output latch, sense-amplifier output to Q (stretch)
+     - 0.338 ns
+     - 1.132 ns
+     - 0.246 ns
+     - 0.4 ns, missed at ss
+   * - row decoder, WLE or WWLE to WL15 or WWL15 at 90 % of VDD
+     - 0.619 ns
+     - 1.919 ns
+     - 0.438 ns
+     - 2.0 ns
 
 9 Trim, stability, start-up and noise
 =====================================

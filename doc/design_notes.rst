@@ -605,6 +605,15 @@ synthesized controller with the row decoder, the sense timer and the enable driv
 decoder's extracted netlist and the timer's heavier copied lines (1.44). The table was made again with ``make
 controller-table`` (nine ctrl_delay runs, rounded up to the next picosecond).
 
+1.47 Verdicts compared as whole lines
+------------------------------------
+
+In the CI run of 0323962 every configuration ended in SIGNOFF PASS, and ``.ci/run`` still exited 2. The verdict
+loop of ``make check`` compared each log's last line with "SIGNOFF PASS", while signoff writes the verdict
+followed by the configuration's name and counts. The loop now accepts a line that starts with "SIGNOFF PASS ".
+Run alone on the seven logs of that CI run it returned 0, and with a failing verdict appended to one log, or
+with one log removed, it returned non-zero. No further CI run was made before the session ended.
+
 2 Run time
 ==========
 
@@ -1186,6 +1195,13 @@ circuit grew from 14,535 to 14,931 equations and took 9 % more Newton iterations
 average). Runs with only the decoder drawn and with only the columns drawn took 15 % and 8 % more iterations.
 The drawn decoder is 572 device instances against the schematic's 496 (its wide devices are folded into
 fingers) with 2,223 extracted capacitors, and the sense amplifier slice has 13 instances against 11.
+
+The column bench sense_margin simulates the drawn write driver, sense amplifier and latch of its column
+extracted, but keeps its cut of the decoder (the enable delays and row 0's gates as schematics), now with the
+drawn lines' extracted wire on the delayed enables and copied lines and 15/16 of the drawn strips' SAE, WDE and
+WDE_N lines for the other columns. The whole extracted decoder would add its 572 device instances to each of
+the 300 samples of a bench that is already over its CPU target, so the cut stays and is listed in
+signoff/pending (sense_margin_decoder).
 
 The new benches are short. The four configurations of the drawn blocks take 20 to 40 s of wall time each on
 one or two cores (``signoff run signoff/rawhide_NAME.toml``), about 2 CPU-minutes together, and run beside the

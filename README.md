@@ -9,19 +9,29 @@ scratchpad and retention RAM of a microcontroller that lowers its core supply in
 ## 1 Block diagram
 
 The macro is a cycle controller in SystemVerilog, cosimulated in ngspice through d_cosim and Verilator, and a
-transistor core (rawhide_core). One row is one word, so there is no column multiplexer.
+transistor core (rawhide_core). One row is one word, so there is no column multiplexer. The blocks in brackets
+are drawn, and every macro bench simulates them from their extracted layouts. The others are SPICE schematics
+(the control blocks) or logic (the controller).
 
 ```
  CLK RST_N RET RD WR A[3:0] D[15:0]
    |
  rawhide_ctrl (SystemVerilog, d_cosim, kit buffers) --PCH WLE WWLE WDE SNE A D-->
    |
-   +--> pch_driver ---- PCH_N ----> precharge row (16 x precharge)
-   +--> row_decoder --- WL[15:0], WWL[15:0] --> sram_array (16 x 16 st2_cell)
-   +--> wde_driver ---- WDE, WDE_N --> 16 x write_driver --> BL/BR[15:0]
-   +--> sense_timer --- SAE --> 16 x sense_amp --> 16 x sr_latch --> Q[15:0]
+   +--> pch_driver ---- PCH_N ----> [precharge row (16 x precharge)]
+   +--> [row_decoder] - WL[15:0], WWL[15:0] --> [sram_array (16 x 16 st2_cell)]
+   +--> wde_driver ---- WDE, WDE_N --> [16 x write_driver] --> BL/BR[15:0]
+   +--> sense_timer --- SAE --> [16 x sense_amp] --> [16 x sr_latch] --> Q[15:0]
              \--------- RWL_LOW (replica word line low) --> pch_driver, wde_driver
 ```
+
+The drawn blocks are placed by abutment in the picture below (doc/core_layout.png, `make core-plot`, generated
+by scripts/plot_layout.py from the placement that layout/core_view.py writes): the array at the upper right,
+the write driver, sense amplifier and latch strips below it, and the row decoder to its left with its
+predecoders and enable delays in the foot at the lower left. Nothing joins them yet. The core's assembly, its
+straps and its LEF, and the drawn control blocks are later work.
+
+![drawn blocks placed by abutment](doc/core_layout.png)
 
 ## 2 Ports and operation
 
@@ -66,12 +76,14 @@ figure does not cover.
 
 ## 3 Results
 
-The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit af04634 with an empty HOME, which
-runs `make check`: `signoff run` on signoff/rawhide.toml, with signoff/rawhide_array.toml and
-signoff/rawhide_schematic.toml beside it (5,136 s of wall time). The commit after it changed documents only.
-In the
-source column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows, simulated from its
-extracted layout (capacitance only), beside the schematic periphery and the cosimulated controller;
+The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit de31b1f with an empty HOME, which
+runs `make check`: `signoff run` on signoff/rawhide.toml, with the array's, the schematic's and the four drawn
+blocks' configurations beside it (5,663 s of wall time). That run failed two items, both mended in the commit
+after it: one sense-margin sample at sf stopped in its offset search, so the sense-margin and offset figures are
+from the CI run of 0323962 with the mended bench, and the controller's read start at tt and 0.9 V exceeded its table by 0.1 ps (design notes 1.45
+and 1.46). In the source column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows,
+the drawn row decoder and the drawn write drivers, sense amplifiers and output latches, each simulated from its
+extracted layout (capacitance only), beside the schematic control blocks and the cosimulated controller;
 "schematic" means the SPICE netlists of cells/ alone; "model" means the real-number model; "routed" means the
 controller after the stock OpenROAD flow. Corners are those of the specification: tt (1.2 V, 27 C), ss (0.9 V,
 -40 C), ff (1.32 V, 85 C), sf (0.9 V, -40 C) and fs (0.9 V, 85 C). Statistical figures are the mean less 4
@@ -87,16 +99,16 @@ The main function, the pattern test, is given in the table below.
 |---|---|---|---|---|
 | bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | extracted |
 | bit errors (stretch) | tt, 0.8 V | 0 | 0 | extracted |
-| read access, CLK to Q plus the controller's read start | tt / ff | 2.03 / 1.62 ns | none | extracted |
-| read access | ss / sf / fs, 0.9 V | 5.88 / 4.29 / 3.89 ns | 8 ns | extracted |
-| read access | tt / ff, 0.9 V | 4.01 / 2.93 ns | 8 ns | extracted |
-| read access (stretch) | tt, 0.8 V | 5.84 ns | none | extracted |
-| earliest Q change after CLK (output hold), controller delay left out | ff / tt / fs / sf / ss | 1.03 / 1.37 / 2.65 / 2.93 / 4.00 ns | none | extracted |
-| smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.63 ns | at least 0.1 ns (project) | extracted |
-| smallest gap between precharge and write drive, both edges of every write | worst, ff | 0.21 ns | at least 0.1 ns (project) | extracted |
-| highest WL or WWL of a row not accessed | worst, ff | 5.28 % of VDD | at most 10 % (project) | extracted |
+| read access, CLK to Q plus the controller's read start | tt / ff | 2.26 / 1.77 ns | none | extracted |
+| read access | ss / sf / fs, 0.9 V | 6.59 / 4.72 / 4.40 ns | 8 ns | extracted |
+| read access | tt / ff, 0.9 V | 4.49 / 3.25 ns | 8 ns | extracted |
+| read access (stretch) | tt, 0.8 V | 6.52 ns | none | extracted |
+| earliest Q change after CLK (output hold), controller delay left out | ff / tt / fs / sf / ss | 1.18 / 1.61 / 3.17 / 3.37 / 4.71 ns | none | extracted |
+| smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.66 ns | at least 0.1 ns (project) | extracted |
+| smallest gap between precharge and write drive, both edges of every write | worst, ff | 0.20 ns | at least 0.1 ns (project) | extracted |
+| highest WL or WWL of a row not accessed | worst, ff | 5.07 % of VDD | at most 10 % (project) | extracted |
 | expected Q transitions that never came | every run | 0 | 0 (project) | extracted |
-| largest dip of a kept Q bit | worst, ff | 0.59 mV | none | extracted |
+| largest dip of a kept Q bit | worst, ff | 3.73 mV | none | extracted |
 
 The project's own macro and column benches, which cover findings of the design review, are given in the table
 below.
@@ -104,18 +116,18 @@ below.
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
 | bit errors: opposite-value reads, write after read, retention at 0.7 V, every word read back | ss / ff | 0 / 0 | 0 | extracted |
-| read access of the first read after retention | ss / ff | 5.86 / 1.59 ns | 8 ns | extracted |
-| smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.63 ns / 5.21 % of VDD | at least 0.1 ns / at most 10 % | extracted |
-| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 5.86 / 5.18 ns | 8 ns | extracted |
-| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 231 / 230 / 389 mV | 50 mV | schematic column, extracted wire loads |
-| read of the opposite value just written, every sample | ss / sf / fs | 0 errors | 0 | schematic column, extracted wire loads |
-| sense amplifier input offset, sigma | ss / sf / fs | 12.8 / 13.1 / 13.2 mV | none | schematic |
+| read access of the first read after retention | ss / ff | 6.57 / 1.74 ns | 8 ns | extracted |
+| smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.66 ns / 5.06 % of VDD | at least 0.1 ns / at most 10 % | extracted |
+| read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 6.56 / 5.84 ns | 8 ns | extracted |
+| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 254 / 250 / 437 mV | 50 mV | column with the extracted write driver, sense amplifier and latch, schematic cells and control, extracted wire loads, CI run of 0323962 |
+| read of the opposite value just written, every sample | ss / sf / fs | 0 errors | 0 | as above |
+| sense amplifier input offset, sigma | ss / sf / fs | 14.2 / 13.8 / 12.8 mV | none | extracted sense amplifier, CI run of 0323962 |
 
 The other rows of the specification are given in the table below.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 65.1 uA | 150 uA | extracted |
+| mean supply current, alternating read and write, controller excluded | tt, 1.2 V, 40 MHz | 75.2 uA | 150 uA | extracted |
 | leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 234 nA | 500 nA | extracted |
 | leakage of array and precharge row, precharge off | ff, 0.7 V, 85 C | 235 nA | 500 nA | schematic |
 | read SNM, mean less 4 sigma | 0.9 V, tt / worst (sf) | 223 / 201 mV | 50 mV | schematic |
@@ -141,15 +153,34 @@ same CI run.
 | controller read start against tables/controller_delay.csv | every macro bench point | 0 ns short | 0 (project) | schematic (design notes 7.3) |
 | planted slips caught: sense enable from RWL_LOW / write enable not gated by ready / address register not cleared | | model_access / ctrl_bench / ctrl_reset | caught | fault runs (design notes 6 and 8.5) |
 
-All three configurations ended in SIGNOFF PASS: signoff/rawhide.toml (every row of the specification and of the
-project, the goals and three planted faults), signoff/rawhide_array.toml (DRC, LVS, extraction, the extracted
-leakage row and the planted layout slip, caught by LVS) and signoff/rawhide_schematic.toml (the schematic
-leakage row and the planted pull-up bulk slip, caught by the leakage row). signoff/pending lists the
+The drawn blocks' own rows are given in the table below, each on the block alone from its own configuration
+(extracted, CI run of de31b1f).
+
+| figure | tt / ss / ff | limit | configuration |
+|---|---|---|---|
+| write driver, WDE to the low bitline at 10 % of VDD | 0.173 / 0.507 / 0.140 ns | 1.0 ns | signoff/rawhide_write_driver.toml |
+| sense amplifier, SAE to the falling output with 100 mV of split | 0.207 / 0.447 / 0.183 ns | 0.5 ns | signoff/rawhide_sense_amp.toml |
+| output latch, largest move of a kept Q | 1.97 / 1.32 / 2.24 mV | 50 mV | signoff/rawhide_sr_latch.toml |
+| output latch, sense-amplifier output to Q (stretch) | 0.338 / 1.132 / 0.246 ns | 0.4 ns, missed at ss | signoff/rawhide_sr_latch.toml |
+| row decoder, WLE or WWLE to WL15 or WWL15 at 90 % of VDD | 0.619 / 1.919 / 0.438 ns | 2.0 ns | signoff/rawhide_row_decoder.toml |
+
+In the CI run of 0323962, every configuration ended in SIGNOFF PASS, but `.ci/run` exited 2, because `make
+check` compared each configuration's whole last line with "SIGNOFF PASS". The comparison now takes the line's
+start, which was checked on that run's seven logs and not by a further CI run (design notes 1.47). The
+configurations are signoff/rawhide.toml (every row of the
+specification and of the project, the goals and three planted faults), signoff/rawhide_array.toml (DRC, LVS,
+extraction, the extracted leakage row and the planted layout slip, caught by LVS),
+signoff/rawhide_schematic.toml (the schematic leakage row and the planted pull-up bulk slip, caught by the
+leakage row) and the four configurations of the drawn periphery (DRC and LVS of each block and of its strip,
+extraction and the block's row). That run took 93.5 minutes, over the 90-minute target, because the
+extracted periphery made every macro run 10 to 24 % slower (design notes 2.6). signoff/pending lists the
 project's own targets that are not met: the block budget of the sense amplifier and latch at slow and cold,
-and the run time of the pattern bench, of the sense-margin bench and of the whole CI (design notes, sections
-1.13, 2.1, 2.2, 2.3 and 2.4), each with its recorded attempts. It also lists the own-script measurement of two
-kit rules, declined because signoff's drc runs the kit's deck with both (design review R23), and the far end of
-RWWL, which is labelled as the same port and not as a pin of its own (design notes 1.29). The datasheet (doc/datasheet.rst) gives every figure by corner.
+the run time of the pattern bench, of the sense-margin bench and of the whole CI (design notes, sections 1.13,
+2.1 to 2.4 and 2.6), each with its recorded attempts, and the decoder of the column bench, which is a cut of
+the schematic decoder with the drawn lines' extracted wire (design notes 2.6). It also lists the own-script
+measurement of two kit rules, declined because signoff's drc runs the kit's deck with both (design review
+R23), and the far end of RWWL, which is labelled as the same port and not as a pin of its own (design notes
+1.29). The datasheet (doc/datasheet.rst) gives every figure by corner.
 
 ## 4 Quick start
 
@@ -161,7 +192,7 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 |---|---|---|
 | `make test` | the Python tests of the measurements, generators and scripts | 15 s |
 | `make pattern` | the pattern test of the whole macro at typical (1.2 V, 27 C, 40 MHz) | 40 to 50 min, one core |
-| `make check` | the Python tests, then the whole sign-off: signoff/rawhide.toml, with signoff/rawhide_array.toml and signoff/rawhide_schematic.toml beside it | 85 to 90 min on 8 cores |
+| `make check` | the Python tests, then the whole sign-off: signoff/rawhide.toml, with the array's, the schematic's and the four periphery blocks' configurations beside it | 93 to 95 min on 8 cores |
 | `make block BENCH=name CORNER=corner` | one block bench of benches/blocks/ at one corner, for the design notes | 1 s to 4 min |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores of an idle machine |
 | `make ctrl-bench` | the controller's self-checking testbench around the model, in Icarus | 1 s |
@@ -173,12 +204,16 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 | `make model-random` | 200,000 random cycles of the model against a scoreboard, seed 2026 | 4 s |
 | `make datasheet-plots` | the butterflies and the access against supply of the datasheet | 6 s once the model parameters exist |
 | `make layout-plot` | the array layout plot of the datasheet | 2 s |
+| `make core-plot` | the plot of the drawn blocks placed together | 3 s |
 
-`make check` runs the Python tests and then `signoff run signoff/rawhide.toml` (the macro, with the drawn array
-simulated from its extracted layout, the model check, the controller's bench, flow and delay). Beside it, in the
-background, it runs `signoff run signoff/rawhide_array.toml` (DRC, LVS, extraction and the leakage row of the
-drawn array) and `signoff run signoff/rawhide_schematic.toml` (the schematic array against the same leakage
-limit, with the planted pull-up bulk slip), whose logs it prints afterwards. It ends with the last line of each
+`make check` runs the Python tests and then `signoff run signoff/rawhide.toml` (the macro, with the drawn array,
+row decoder and column blocks simulated from their extracted layouts, the model check, the controller's bench,
+flow and delay). Beside it, in the background, it runs `signoff run signoff/rawhide_array.toml` (DRC, LVS,
+extraction and the leakage row of the drawn array), `signoff run signoff/rawhide_schematic.toml` (the schematic
+array against the same leakage limit, with the planted pull-up bulk slip) and, one after another, the four
+configurations of the drawn periphery, signoff/rawhide_write_driver.toml, rawhide_sense_amp.toml,
+rawhide_sr_latch.toml and rawhide_row_decoder.toml (DRC and LVS of the block and of its strip, extraction and
+the block's own row at tt, ss and ff), whose logs it prints afterwards. It ends with the last line of each
 configuration under "verdicts", also when a step before failed. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its best figure and
 reason.
@@ -195,7 +230,7 @@ and retention on the model against a scoreboard with a fixed seed. All three run
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
 specification. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, GNU make, a
-C++ compiler, KLayout, Magic and Netgen (which signoff calls for DRC, extraction and LVS of the drawn array),
+C++ compiler, KLayout, Magic and Netgen (which signoff calls for DRC, extraction and LVS of the drawn blocks),
 Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the stock flow of the controller), the kit in
 `$PDK_ROOT/ihp-sg13g2`, and Python 3 with numpy, scipy, pytest, gdstk and matplotlib (requirements.txt).
 `.ci/run` installs the packages that are missing, stops with a message when one of the tools, the kit or the
@@ -207,8 +242,8 @@ The table below lists the folders.
 
 | folder | content |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; sram_array.sp and rawhide_core.sp are typed out by scripts/gen_netlists.py |
-| layout/ | sram_array.py, the gdstk script that draws the array with its replica and precharge rows |
+| cells/ | one hand-written SPICE subcircuit a block; sram_array.sp, rawhide_core.sp and the column strips (NAME_strip.sp) are typed out by scripts/gen_netlists.py |
+| layout/ | one gdstk script a drawn block (sram_array.py, row_decoder.py, write_driver.py, sense_amp.py, sr_latch.py), their shared layer table layers.py, and core_view.py, which places them for the picture |
 | rtl/ | the controller and its d_cosim wrapper |
 | tb/ | the controller's self-checking testbench around the model, run in Icarus |
 | model/ | the real-number SystemVerilog model of the macro and its characterized parameters at tt (generated) |
@@ -218,5 +253,5 @@ The table below lists the folders.
 | tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps, and the controller's read start at every macro bench point (generated) |
 | tests/ | pytest tests of the measurements; tests/cases/ holds inputs written for the project, tests/faults/ the planted test bugs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| mk/ | the Makefile parts that build the controller's co-simulation library and the array's GDS |
+| mk/ | the Makefile parts that build the controller's co-simulation library and the drawn blocks' GDS |
 | doc/ | datasheet, porting note, design review findings, design notes, and the plots with their generators in scripts/ |
