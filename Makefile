@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rawhide.toml
 
-.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern ctrl-bench ctrl-flow ctrl-delay ctrl-setup-hold controller-table block crossings \
+.PHONY: all tables netlists stimulus check test signoff signoff-schematic pattern march-run march-bench march-flow ctrl-bench ctrl-flow ctrl-delay ctrl-setup-hold controller-table block crossings \
         datasheet-plots model-params model-sweep model-random clean
 
 all: tables netlists stimulus cosim layout
@@ -20,6 +20,7 @@ netlists:
 
 stimulus:
 	$(PYTHON) scripts/rawhide_pattern.py
+	$(PYTHON) scripts/march_sequence.py
 	$(PYTHON) scripts/read_timing_check.py --stimulus tests/cases
 
 include mk/cosim.mk
@@ -62,9 +63,21 @@ check: netlists stimulus cosim layout
 pattern: netlists stimulus cosim
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
 
+# March C- by the self-test on the macro at ss, outside CI
+march-run: netlists stimulus cosim layout
+	$(SIGNOFF) sim $(CONFIG) march --corner ss -j 1 --out build/march
+
 # Controller testbench around the model in Icarus; log in build/ctrl_bench/sim.log
 ctrl-bench:
 	sh scripts/ctrl_bench.sh
+
+# March C- self-test around the model, good array and each planted defect
+march-bench:
+	$(PYTHON) scripts/march_bench.py
+
+# Controller with the self-test engine through the stock ORFS flow
+march-flow:
+	scripts/ctrl_flow.sh build/march_flow rawhide_ctrl_bist
 
 # One block bench at one corner, while sizing: make block BENCH=sr_latch_tb CORNER=ss
 BENCH  ?= controller_tb

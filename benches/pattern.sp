@@ -10,7 +10,9 @@
 .options method=gear klu
 
 * The XSPICE bridges make ngspice force trtol to 1, so a trtol option has no
-* effect here. Only 'set xtrtol' changes it, and 7 moved clk_to_q by 8 % at ss.
+* effect here. Only 'set xtrtol' changes it. At 2 a 24-cycle cut at ss took
+* 16 % less CPU, and every Q edge came 44 to 102 ps after that of a run at
+* reltol 1e-4 (23 to 45 ps with trtol 1); 7 moved clk_to_q by 8 %.
 
 * The print step also caps the internal step, so it is kept at 0.5 ns to let the
 * solver stride through the quiet part of each cycle.
@@ -20,6 +22,7 @@
 
 .control
 set num_threads=1
+set xtrtol=2
 run
 rusage all
 set wr_vecnames

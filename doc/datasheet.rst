@@ -74,6 +74,24 @@ The macro has the pins given in the table below. Inputs are sampled on the risin
      - output
      - valid one access time after the CLK rise of a read
      - read data, held by the SR latches until the next read
+   * - BIST_EN
+     - input
+     - rising edge
+     - self-test enable; while the sampled value is high, the March C- engine drives RD, WR, A and D in place
+       of the pins
+   * - BIST_DONE
+     - output
+     - rising edge
+     - high from the edge that compares the last read of a test until the second rising edge after BIST_EN falls
+   * - BIST_FAIL
+     - output
+     - rising edge
+     - set at the first read that differs from its expected word; cleared when a test starts and while the
+       controller is not ready
+   * - BIST_ADDR[3:0]
+     - output
+     - rising edge
+     - address of the first failing read, cleared as BIST_FAIL
    * - VDD, VSS
      - supply
      -
@@ -145,6 +163,48 @@ RST_N should stay high in retention. A reset clears the RET synchroniser, so pre
 is still high. The data is kept, but the array then leaks with its bitlines precharged, which the leakage
 figure does not cover.
 
+The self-test is a March C- engine in front of the controller. While the sampled BIST_EN is high, the engine's
+strobes, address and data replace those of the pins, and it runs the six elements given in the table below,
+ten operations a word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - address order
+     - operations
+   * - 1
+     - up
+     - write 0
+   * - 2
+     - up
+     - read 0, write 1
+   * - 3
+     - up
+     - read 1, write 0
+   * - 4
+     - down
+     - read 0, write 1
+   * - 5
+     - down
+     - read 1, write 0
+   * - 6
+     - up
+     - read 0
+
+The engine steps only at the rising edges at which the controller accepts an access (ready high, ret_sync low),
+so a test is never shifted against the controller after a reset or a retention exit. Q is compared with the
+expected word (all zeros or all ones) at the rising edge after each read, and an unknown Q counts as a
+mismatch. A test of the 16 words is 160 accepted cycles. With the controller ready and RET low, BIST_DONE rises
+at the 161st rising edge after the one that samples BIST_EN high, 4.03 us at 40 MHz, and BIST_FAIL and
+BIST_ADDR are final at the same edge.
+
+A test waits while RET is high, so BIST_EN may be raised in retention or held high across a retention exit.
+RET raised during a test, a reset, or BIST_EN falling ends the test with BIST_DONE low. Every access that the
+controller has accepted still runs its whole high phase, so no enable is cut short by the engine. With BIST_EN
+still high the test starts again from its first write at the next accepted edge, and BIST_FAIL and BIST_ADDR
+keep the result of the ended test until then.
+
 4 Timing
 ========
 
@@ -164,6 +224,18 @@ hold time after each rising edge of CLK. Q changes one access time after the CLK
     Q     ================== old =========================X== data ====
                |<-->|<-->|                      |<------->|
                setup hold                       access time
+
+The waveforms below show the start and the end of a self-test on a ready controller with RET low. Edge 0
+samples BIST_EN, the engine's operations are accepted at edges 1 to 160, and edge 161 compares the last read.
+
+.. code-block:: text
+
+                    0     1     2    ...    159   160   161
+    CLK           __/^^\__/^^\__/^^\ ...  __/^^\__/^^\__/^^\__
+    BIST_EN       _/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+    operation           w0@0  w0@1   ...  r0@14 r0@15
+    BIST_DONE     ______________________________________/^^^^^
+    BIST_FAIL     ========X 0 ====== ...  ==============X=====
 
 The timing figures at the pins are given in the table below, for 40 MHz and 0.9 V at the slowest corner
 unless stated.
@@ -507,7 +579,7 @@ characterize bench at each corner, ``make model-params`` on the sources of this 
 
 A write is kept only where the cell also holds, so the write failure supply is never below the hold failure
 supply. The model also gives an unknown read below the highest fitted threshold of its read path (0.57 V at tt,
-0.64 V at ss, from the parameters of commit ef13454, characterized with the schematic periphery), which comes
+0.63 V at ss, from the parameters characterized with the drawn periphery, ``make model-params``), which comes
 from its fit between 0.9 V and 1.32 V. None of these is an operating limit of the
 macro, which is set by the periphery and given in section 5.
 
@@ -604,7 +676,48 @@ that the input may change before the CLK rise. The netlist has no clock tree, an
      - 0.27 / -0.16 ns
      - 0.20 / -0.17 ns
 
-6.7 Project figures
+6.7 Self-test
+-------------
+
+The March C- engine of section 3 and the controller go through the stock flow together, with the controller's
+clock, port constraints and Liberty corners (march_flow bench). The figures of both flows are given in the
+table below (``signoff sim`` of the march_flow and ctrl_flow benches, design notes 9.2). The engine's share is
+the difference of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - controller with the engine
+     - controller alone
+     - limit
+   * - route violations
+     - 0
+     - 0
+     - 0
+   * - worst setup slack, slow / fast
+     - 6.12 / 6.86 ns
+     - 6.02 / 6.82 ns
+     - 0 ns at least
+   * - worst hold slack, slow / fast
+     - 0.45 / 0.12 ns
+     - 0.49 / 0.15 ns
+     - 0 ns at least
+   * - cells and area, routed
+     - 467 cells, 6,505 um2
+     - 228 cells, 3,300 um2
+     -
+   * - die at 25 % core utilization
+     - 30,973 um2
+     - 17,558 um2
+     -
+
+The engine is checked around the model in Icarus on a good array and on five planted array defects (stuck-at
+0, stuck-at 1, a cell that cannot go from 0 to 1, two words that alias in the decoder, and a write to one word
+that inverts a bit of its neighbour). Each defect is reported with its own address, and the same bench and
+defects serve a 64-word array (design notes 9.1).
+
+6.8 Project figures
 -------------------
 
 The project's own benches cover findings of the design review that no row of the specification reaches. Their
@@ -661,12 +774,12 @@ action of the cell.
 
 The read access time against supply at each corner, from the model with the parameters characterized at that
 corner, is shown below (``make datasheet-plots``, generated by scripts/plot_datasheet.py from the sweep of
-scripts/model_records.py). The parameters are those of commit ef13454, characterized with the schematic
-periphery, and the curves have not been made again with the drawn periphery, which lengthens the access at ss
-and 0.9 V by 0.7 ns (section 6.2). Each corner keeps its process and temperature while the supply is swept.
-With those parameters the model agreed with the transistors within 2.1 % where both existed, except ff at 0.9 V
-(4.4 % high, design notes 8.4), and it extrapolates below 0.9 V. At ss the access stayed within 8 ns down to
-0.84 V.
+scripts/model_records.py). The parameters were characterized with ``make model-params`` on the extracted array
+and drawn periphery, and model/rawhide_tt.params is the copy at tt. Each corner keeps its process and
+temperature while the supply is swept. At 0.9 V the model gives 6.59 ns at ss and 4.48 ns at tt, where the
+pattern runs of the transistor macro in the CI run of de31b1f gave 6.59 and 4.49 ns, and at 1.2 V it gives
+2.24 ns at tt against 2.26 ns. Below 0.9 V the model extrapolates its fit. At ss the access stays within 8 ns
+down to 0.86 V.
 
 .. image:: datasheet_access.png
 

@@ -614,6 +614,36 @@ followed by the configuration's name and counts. The loop now accepts a line tha
 Run alone on the seven logs of that CI run it returned 0, and with a failing verdict appended to one log, or
 with one log removed, it returned non-zero. No further CI run was made before the session ended.
 
+1.48 Controller library after the new outputs
+---------------------------------------------
+
+Once rawhide_ctrl had the outputs ready and open_cycle, Verilator stopped on PINMISSING in the d_cosim wrapper
+rtl/rawhide_ctrl_cosim.v, which did not name them, and ``make all`` failed. The wrapper now lists both pins
+unconnected. The macro benches still cosimulate the controller alone, with the pin order of before.
+
+1.49 Cosimulated input vector wider than 32 bits
+------------------------------------------------
+
+A one-vector wrapper of the controller with the engine needs 42 inputs (the controller's 25, BIST_EN and
+Q[15:0]). The Verilator shim that vlnggen links sets each input bit with a shift of a 32-bit int, so the bits
+above 31 would be wrong. This was found in the shim's source before any run. rtl/rawhide_ctrl_bist_cosim.v
+takes two input vectors, din[24:0] as before and tin[16:0] for BIST_EN and Q, and one 31-bit output vector.
+Verilator keeps ports of one width class in declaration order, and the make rule reads the generated port list
+and deletes the library when the order differs. That check first expected the size field of a 32-bit port,
+which vlnggen leaves empty, and failed on a good build; it now compares the names and bit ranges only.
+
+1.50 First runs of the self-test bench
+--------------------------------------
+
+The first cuts of tb/rawhide_march_tb.sv and its defect patches had five slips, each fixed before the bench
+was kept. The transition-fault patch named a variable ``before``, a SystemVerilog keyword that Icarus refuses,
+and Icarus accepts no output arguments on functions, so the March reference step became a task. The bench
+expected a reset in the middle of a test to cut one enable, while a write's reset ends three (wle, wwle and
+wde). The least number of enable pulses was set from the good run and failed the defect runs, which run one
+test, so it is now twice the operations. Icarus pads both results of a string ``?:`` to one width, so the
+access names are made by a small function.
+
+
 2 Run time
 ==========
 
@@ -1214,6 +1244,95 @@ CPU-minutes on eight cores are 86 minutes. CI is therefore 4.4 minutes over its 
 listed in signoff/pending (bench_cost) with these figures. The xtrtol study of section 2.1 suggests a way back:
 at ``set xtrtol=7`` a pattern cut took 38 % fewer iterations, but moved clk_to_q by 8 %, and no value between 1
 and 7 has been run with gear integration.
+
+2.7 Truncation tolerance of the pattern bench
+---------------------------------------------
+
+The next attempt on the CI time was a truncation tolerance between the committed 1 and the 7 of section 2.1,
+with gear integration. The 24-cycle cut of the pattern bench at ss (section 2.1) was made from the deck that
+``signoff sim signoff/rawhide.toml pattern --corner ss`` writes, now with the drawn periphery, and run with
+ngspice directly, one thread each, four runs side by side. A reference ran at reltol 1e-4 from the operating
+point at reltol 1e-3, written out with ``wrnodev`` as ``.ic`` values (1,923 nodes) and started with ``uic``.
+Each run's 72 Q transitions were compared with those of the reference, as the time from the CLK rise to the Q
+crossing of half the supply. The results are given in the table below (ngspice's total analysis time, four runs
+on a loaded machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - CPU
+     - accepted / rejected
+     - iterations
+     - Q edges against the reference, mean (range)
+   * - reference, reltol 1e-4
+     - 1,855 s
+     - 10,898 / 4,306
+     - 52,627
+     -
+   * - committed, trtol 1
+     - 977 s
+     - 5,344 / 1,463
+     - 25,268
+     - +34 ps (+23 to +45 ps)
+   * - ``set xtrtol=2``
+     - 820 s
+     - 4,399 / 1,073
+     - 21,060
+     - +80 ps (+44 to +102 ps)
+   * - ``set xtrtol=3``
+     - 762 s
+     - 3,949 / 870
+     - 18,911
+     - +111 ps (+53 to +171 ps)
+
+Every Q edge comes late against the reference, and the error grows with the tolerance. At 2 the slowest read of
+the cut moved from 4.915 to 4.980 ns (4.880 ns in the reference), 2.0 % late, for 16 % less CPU. A late Q makes
+the access figures pessimistic and the output hold optimistic by the same amount, and the hold has no limit.
+benches/pattern.sp now sets ``xtrtol=2``. The whole pattern bench was then run at ss, ff, ff at 0.9 V, fs and
+tt at 0.8 V (``signoff sim signoff/rawhide.toml pattern --corner X --at vdd=V -j 1``, five runs beside the
+self-test's transistor run and a controller table run, so their CPU says little). Its figures are given in the
+table below against the CI run of de31b1f, which had the same circuits and trtol 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - ff
+     - ff, 0.9 V
+     - fs
+     - tt, 0.8 V
+   * - access, de31b1f / xtrtol 2
+     - 6.59 / 6.62 ns
+     - 1.77 / 1.78 ns
+     - 3.25 / 3.28 ns
+     - 4.40 / 4.42 ns
+     - 6.52 / 6.59 ns
+   * - bit errors, missing Q transitions
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - accepted / rejected time points
+     - 19,536 / 5,101
+     - 20,683 / 5,173
+     - 18,972 / 4,186
+     - 18,896 / 4,286
+     - 18,303 / 4,476
+   * - CPU, loaded machine
+     - 63.5 min
+     - 60.4 min
+     - 56.9 min
+     - 58.8 min
+     - 59.2 min
+
+At ff, where the gaps are smallest, the far-end WWL to precharge gap was 0.657 ns (0.66 in de31b1f), the gap
+between precharge and write drive 0.191 ns (0.20), the output hold 1.186 ns (1.18) and the highest unselected
+word line 4.92 % of VDD (5.07 %). Every figure stays on the same side of its limit with the same margin to a
+few percent.
+
 
 3 Drawn layout
 ==============
@@ -2237,6 +2356,16 @@ array and schematic periphery). The largest fit residual was 0.19 % at tt and 0.
 Below the highest fitted stage Vt (0.57 V at tt, 0.64 V at ss) the model also gives an unknown read. The model
 is fitted from 0.9 V to 1.32 V and is an extrapolation outside that range.
 
+The figures above are from the schematic periphery. With the row decoder and the column blocks drawn and
+extracted, ``make -j2 model-params`` was run again (two corners at a time, beside one transistor run) and its
+tt copy committed as model/rawhide_tt.params. The failure supplies are unchanged, because they come from the
+cell benches. The read-path stages grew: at tt the enable, decode, split, sense and latch delays at 1.2 V are
+0.090, 0.604, 0.386, 0.229 and 0.305 ns (0.082, 0.457, 0.351, 0.189 and 0.290 ns before), and the fitted
+access at 0.9 V is 6.59 ns at ss (model_access_ns of the characterization) against 6.59 ns in the pattern runs
+of the CI run of de31b1f. The highest fitted threshold, the model's read cut-off, is 0.57 V at tt and 0.63 V at
+ss. The characterization now takes 10.2 to 12.7 CPU-minutes a corner (11.9 at tt, 12.7 at ss) by its own
+``cpu_minutes``, over the 10 that it kept before, because each block run carries the extracted periphery.
+
 8.3 Model against transistors
 -----------------------------
 
@@ -2381,3 +2510,156 @@ amplifiers itself and does not see it. In a copy with the patch, ``signoff run s
 faults`` gave model_access = 86.4 % against the limit of 15 %. That run then started the whole specification on
 a clean copy (the pattern bench first) and was stopped after 11 minutes, so the faults check itself did not
 finish here.
+
+9 Self-test
+===========
+
+rtl/rawhide_march.sv is a March C- engine in front of the controller, joined to it in rtl/rawhide_ctrl_bist.sv.
+BIST_EN is sampled at each rising edge, and while the sampled value is high the engine's strobes, address and
+data replace those of the pins. The engine steps only at the edges where the controller accepts an access. The
+controller exports that condition as ``open_cycle`` (ready and the synchronised RET low) together with
+``ready``, so the engine never looks at the RET pin (review S1). A test under way ends when ``open_cycle`` is
+low with ``ready`` high, which can only be the synchronised RET, or when the sampled BIST_EN falls, and with
+BIST_EN still high it starts again from its first write at the next accepted edge. Every register of the engine
+is cleared by RST_N and stays clear while ready is low.
+
+The engine reads a word in one cycle and compares Q with the expected word at the next rising edge, when the
+read's latched Q has been valid for most of a period (6.6 ns after CLK at ss in the pattern runs). The compare
+is written so that an unknown Q fails it. The address width is the controller's parameter ADDR_WIDTH (4 for
+the core), and the data backgrounds are all zeros and all ones, so a test is 10 x 2^ADDR_WIDTH accepted cycles.
+
+9.1 Bench around the model
+--------------------------
+
+The model instantiates rawhide_ctrl_bist in place of the bare controller, with its own Q fed back to the engine,
+and its array has 2^ADDR_WIDTH words. tb/rawhide_march_tb.sv drives it in Icarus at 40 MHz and 1.2 V with the
+inputs a quarter period before each edge, as the controller's bench does (section 6). It predicts the March C-
+operation at each accepted edge and compares the controller's registered strobe, address and data with it,
+checks every enable pulse against the high phase, counts each read's compare, and checks BIST_DONE at exactly
+161 edges after the sampling edge and BIST_FAIL low on a good array. The cases run on a good array are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what is checked
+   * - reset
+     - every engine output and BIST port known after reset; state, BIST_FAIL and BIST_ADDR clear while ready is low
+   * - whole test
+     - 160 operations in March C- order, address and data; BIST_DONE at edge 161, BIST_FAIL low
+   * - BIST_EN raised in retention
+     - nothing accepted while RET is high; the test starts after the exit and passes
+   * - BIST_EN held across a retention exit
+     - the first write is accepted at the controller's first open edge; no false fail at address 0
+   * - RET raised during a test
+     - BIST_DONE low, no enable cut; the test starts again from its first write and passes
+   * - RST_N during a test
+     - the enables of the access under way end at once (three for a write), everything clears; the test starts
+       again after ready and passes
+   * - BIST_EN dropped in the middle
+     - the engine lets the pins have the controller at the next edge, BIST_DONE low; a new test passes
+   * - upset in the last element
+     - a stored bit of word WORDS-2 flipped by the bench after the last element (r0 up) has started; caught at
+       that address, and only by that element's compares
+
+scripts/march_bench.py runs the bench on the good model, then once on a copy of the model with each array
+defect of tests/faults/array_*.patch applied, and prints failures, unknown outputs and the defects caught and
+missed. A defect counts as caught only when BIST_FAIL is high with the expected BIST_ADDR, which each patch
+states in its first lines as a word relative to the array size. The defects and the addresses at which they
+were caught are given in the table below, for the 16-word core and for the same bench and patches compiled at
+ADDR_WIDTH 6 (review S2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - defect
+     - place
+     - first failing read
+     - BIST_ADDR, 16 / 64 words
+   * - stuck-at 0
+     - word WORDS-3, bit 5
+     - r1 of element 3
+     - 13 / 61
+   * - stuck-at 1
+     - word WORDS-7, bit 12
+     - r0 of element 2
+     - 9 / 57
+   * - transition fault, the cell cannot go from 0 to 1
+     - word WORDS-5, bit 0
+     - r1 of element 3
+     - 11 / 59
+   * - decoder alias, address WORDS-2 selects word WORDS-10
+     -
+     - r0 of element 2 at the aliased address
+     - 14 / 62
+   * - coupling, a write to word WORDS-9 inverts bit 7 of word WORDS-8
+     -
+     - r0 of the victim in element 2
+     - 8 / 56
+
+The good model and the five defects take 0.9 s of CPU at 4 bits, compiles included, and 1.7 s at 6 bits. The
+planted slip tests/faults/march_last_compare_skipped.patch drops the compares of the last element. The good
+array and the five defects still pass with it, because each defect is found in element 2 or 3, and only the
+upset case fails, which is why that case is in the bench.
+
+9.2 Flow
+--------
+
+rtl/rawhide_ctrl_bist.sv goes through the same stock flow as the controller (section 7.1), with the settings of
+flow/rawhide_ctrl_bist, which are the controller's with the new top, by ``scripts/ctrl_flow.sh DIR
+rawhide_ctrl_bist`` (the ``march_flow`` bench). Setup and hold are timed again from the final database with each
+Liberty corner loaded alone and the 5 % derate. The figures of both flows are given in the table below
+(``signoff sim signoff/rawhide.toml march_flow --corner tt -j 1`` and the same for ``ctrl_flow``, the
+controller with its two new outputs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - controller with the engine
+     - controller alone
+     - engine, the difference
+   * - route violations
+     - 0
+     - 0
+     -
+   * - setup slack, slow / fast
+     - 6.12 / 6.86 ns
+     - 6.02 / 6.82 ns
+     -
+   * - hold slack, slow / fast
+     - 0.45 / 0.12 ns
+     - 0.49 / 0.15 ns
+     -
+   * - cells and area, final database
+     - 467, 6,505 um2
+     - 228, 3,300 um2
+     - 239, 3,204 um2
+   * - cells and area, synthesis
+     - 310, 4,970 um2
+     - 120, 2,377 um2
+     - 190, 2,593 um2
+   * - die (core)
+     - 30,973 um2 (19,138 um2)
+     - 17,558 um2 (9,163 um2)
+     - 13,415 um2 (9,976 um2)
+   * - wall and CPU of the bench
+     - 117 s, 144 s
+     - 79 s, 92 s
+     -
+
+The final database with the engine holds 50 flip-flops (22 of them the engine's), 10 clock buffers, 8 clock
+inverters, 133 buffers from port buffering and repair (36 for hold), 13 inverters and 253 logic gates. The worst
+setup path is still read_fall to PCH, and the worst hold path at the fast corner runs from the engine's
+check_addr to BIST_ADDR. Q reaches BIST_FAIL 1.71 ns after its input delay at the slow corner with the derate,
+so Q may settle up to about 23 ns after CLK, against the 6.6 ns access at ss.
+
+The controller's two new outputs changed its synthesized netlist from 119 to 120 cells (a NOR2 drives
+open_cycle, and one buffer grew), so tables/controller_delay.csv was made again with ``make controller-table
+JOBS=2`` (18 minutes of wall time, 31 CPU-minutes). Only the point at tt and 0.9 V moved, from 1.103 to 1.102
+ns, and ctrl_delay at tt, ss and ff then gave a shortfall of 0 at every point. ctrl_delay loads the
+controller's enables and not ready and open_cycle, which drive the engine in the macro. Neither is on the path
+from CLK to an enable in an access, because ready is steady while the controller runs and open_cycle feeds only
+the registers that the next edge loads.
+

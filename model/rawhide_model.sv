@@ -4,40 +4,55 @@
 
 `timescale 1ns / 1ps
 
-module rawhide_model (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        ret,
-    input  logic        rd,
-    input  logic        wr,
-    input  logic [3:0]  a,
-    input  logic [15:0] d,
-    output logic [15:0] q,
-    input  real         vdd
+module rawhide_model #(
+    parameter int ADDR_WIDTH = 4
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  ret,
+    input  logic                  rd,
+    input  logic                  wr,
+    input  logic [ADDR_WIDTH-1:0] a,
+    input  logic [15:0]           d,
+    input  logic                  bist_en,
+    output logic [15:0]           q,
+    output logic                  bist_done,
+    output logic                  bist_fail,
+    output logic [ADDR_WIDTH-1:0] bist_addr,
+    input  real                   vdd
 );
 
-    // ------------------------------------------------------------------------
-    // Controller
-    // ------------------------------------------------------------------------
-    logic        pch, wle, wwle, wde, sne;
-    logic [3:0]  a_q;
-    logic [15:0] d_q;
+    localparam int WORDS = 2 ** ADDR_WIDTH;
 
-    rawhide_ctrl controller (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .ret   (ret),
-        .rd    (rd),
-        .wr    (wr),
-        .a     (a),
-        .d     (d),
-        .pch   (pch),
-        .wle   (wle),
-        .wwle  (wwle),
-        .wde   (wde),
-        .sne   (sne),
-        .a_q   (a_q),
-        .d_q   (d_q)
+    // ------------------------------------------------------------------------
+    // Controller and self-test engine
+    // ------------------------------------------------------------------------
+    logic                  pch, wle, wwle, wde, sne;
+    logic [ADDR_WIDTH-1:0] a_q;
+    logic [15:0]           d_q;
+
+    rawhide_ctrl_bist #(
+        .ADDR_WIDTH (ADDR_WIDTH)
+    ) control (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .ret       (ret),
+        .rd        (rd),
+        .wr        (wr),
+        .a         (a),
+        .d         (d),
+        .bist_en   (bist_en),
+        .q         (q),
+        .pch       (pch),
+        .wle       (wle),
+        .wwle      (wwle),
+        .wde       (wde),
+        .sne       (sne),
+        .a_q       (a_q),
+        .d_q       (d_q),
+        .bist_done (bist_done),
+        .bist_fail (bist_fail),
+        .bist_addr (bist_addr)
     );
 
     // ------------------------------------------------------------------------
@@ -178,7 +193,7 @@ module rawhide_model (
     // ------------------------------------------------------------------------
     // The array powers up unknown. The transistor SR latches power up at
     // random; q starts at 0 here, so an unknown q after reset means a fault.
-    logic [15:0] words [16];
+    logic [15:0] words [WORDS];
     realtime     clock_rise;
     bit          ready_to_run;
 

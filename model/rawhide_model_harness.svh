@@ -15,16 +15,21 @@
     logic [15:0] d   = '0;
     logic [15:0] q;
 
+    // Self-test off
     rawhide_model dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .ret   (ret),
-        .rd    (rd),
-        .wr    (wr),
-        .a     (a),
-        .d     (d),
-        .q     (q),
-        .vdd   (vdd)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .ret       (ret),
+        .rd        (rd),
+        .wr        (wr),
+        .a         (a),
+        .d         (d),
+        .bist_en   (1'b0),
+        .q         (q),
+        .bist_done (),
+        .bist_fail (),
+        .bist_addr (),
+        .vdd       (vdd)
     );
 
     initial begin

@@ -2,21 +2,25 @@
 // rawhide_ctrl.sv  Cycle controller of the rawhide-store macro
 // ============================================================================
 
-module rawhide_ctrl (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        ret,
-    input  logic        rd,
-    input  logic        wr,
-    input  logic [3:0]  a,
-    input  logic [15:0] d,
-    output logic        pch,
-    output logic        wle,
-    output logic        wwle,
-    output logic        wde,
-    output logic        sne,
-    output logic [3:0]  a_q,
-    output logic [15:0] d_q
+module rawhide_ctrl #(
+    parameter int ADDR_WIDTH = 4
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  ret,
+    input  logic                  rd,
+    input  logic                  wr,
+    input  logic [ADDR_WIDTH-1:0] a,
+    input  logic [15:0]           d,
+    output logic                  pch,
+    output logic                  wle,
+    output logic                  wwle,
+    output logic                  wde,
+    output logic                  sne,
+    output logic [ADDR_WIDTH-1:0] a_q,
+    output logic [15:0]           d_q,
+    output logic                  ready,
+    output logic                  open_cycle
 );
 
     // ------------------------------------------------------------------------
@@ -25,7 +29,6 @@ module rawhide_ctrl (
     // RST_N clears ready at once, so a reset can only end an enable. Ready
     // returns at the second rising edge after RST_N rises.
     logic ready_early;
-    logic ready;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,8 +63,8 @@ module rawhide_ctrl (
     // Access acceptance
     // ------------------------------------------------------------------------
     // The edge at which ret_sync falls still sees it high, so it accepts
-    // nothing and the bitlines get a full precharge cycle first.
-    logic open_cycle;
+    // nothing and the bitlines get a full precharge cycle first. ready and
+    // open_cycle are outputs, so the self-test steps on exactly this rule.
     logic accept_write;
     logic accept_read;
 

@@ -51,7 +51,9 @@ module rawhide_ctrl_cosim (
         .wde   (dout[21]),
         .sne   (dout[20]),
         .a_q   (a_q),
-        .d_q   (d_q)
+        .d_q   (d_q),
+        .ready      (),
+        .open_cycle ()
     );
 
 endmodule

@@ -5,6 +5,8 @@
 set -u
 
 rtl=${CTRL_BENCH_RTL:-rtl/rawhide_ctrl.sv}
+march=${CTRL_BENCH_MARCH:-rtl/rawhide_march.sv}
+wrapper=${CTRL_BENCH_WRAPPER:-rtl/rawhide_ctrl_bist.sv}
 model=${CTRL_BENCH_MODEL:-model/rawhide_model.sv}
 params=${CTRL_BENCH_PARAMS:-model/rawhide_tt.params}
 bench=${CTRL_BENCH_TB:-tb/rawhide_tb.sv}
@@ -17,12 +19,12 @@ fail() {
 
 # Sources
 mkdir -p "$out" || fail "cannot create $out"
-for file in "$rtl" "$model" "$params" "$bench"; do
+for file in "$rtl" "$march" "$wrapper" "$model" "$params" "$bench"; do
     [ -f "$file" ] || fail "missing $file"
 done
 
 # Compile
-if ! iverilog -g2012 -o "$out/rawhide_tb.vvp" "$rtl" "$model" "$bench" > "$out/compile.log" 2>&1; then
+if ! iverilog -g2012 -o "$out/rawhide_tb.vvp" "$march" "$wrapper" "$rtl" "$model" "$bench" > "$out/compile.log" 2>&1; then
     cat "$out/compile.log" >&2
     fail "Icarus failed to compile the bench"
 fi

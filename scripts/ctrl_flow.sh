@@ -2,17 +2,23 @@
 # ============================================================================
 # ctrl_flow.sh  Controller through the stock ORFS flow, then signoff timing
 # ============================================================================
-# usage: scripts/ctrl_flow.sh WORK_DIR   (from the project's root)
+# usage: scripts/ctrl_flow.sh WORK_DIR [DESIGN]   (from the project's root)
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 WORK_DIR" >&2
+if [ $# -lt 1 ] || [ $# -gt 2 ]; then
+    echo "usage: $0 WORK_DIR [DESIGN]" >&2
     exit 2
 fi
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "$1")
+design=${2:-rawhide_ctrl}
+config=$root/flow/$design/config.mk
+if [ ! -f "$config" ]; then
+    echo "ctrl_flow: no flow settings for $design ($config)" >&2
+    exit 2
+fi
 case "$work/" in
     "$(realpath -m "$FLOW_HOME")"/*) echo "ctrl_flow: $work lies inside FLOW_HOME" >&2; exit 2 ;;
 esac
@@ -23,7 +29,7 @@ python=${PYTHON:-python3}
 export RAWHIDE_ROOT=$root
 rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/rawhide_ctrl/config.mk" \
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$config" \
         WORK_HOME="$work" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "ctrl_flow: the flow failed, see $work/flow.log" >&2
@@ -32,7 +38,7 @@ fi
 echo "flow run: $(( $(date +%s) - start )) s"
 
 # Setup and hold with one corner loaded at a time
-results=$work/results/ihp-sg13g2/rawhide_ctrl/base
+results=$work/results/ihp-sg13g2/$design/base
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 declare -A liberty=(
     [slow]=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -49,8 +55,8 @@ for corner in slow fast; do
 done
 
 # Figures
-logs=$work/logs/ihp-sg13g2/rawhide_ctrl/base
-reports=$work/reports/ihp-sg13g2/rawhide_ctrl/base
+logs=$work/logs/ihp-sg13g2/$design/base
+reports=$work/reports/ihp-sg13g2/$design/base
 "$python" "$root/scripts/ctrl_flow_report.py" \
     --route-log "$logs/5_2_route.log" --drc-report "$reports/5_route_drc.rpt" \
     --final-report "$logs/6_report.json" \

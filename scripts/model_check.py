@@ -23,7 +23,8 @@ import pattern_check as check  # noqa: E402
 import read_timing_check as timing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL_SOURCES = ("model/rawhide_model_read_tb.sv", "model/rawhide_model.sv", "rtl/rawhide_ctrl.sv")
+MODEL_SOURCES = ("model/rawhide_model_read_tb.sv", "model/rawhide_model.sv", "rtl/rawhide_ctrl.sv",
+                 "rtl/rawhide_march.sv", "rtl/rawhide_ctrl_bist.sv")
 MACRO_DECK = ROOT / "benches/read_timing.sp"
 DATASHEET_V = 0.9
 

@@ -19,7 +19,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ["model/rawhide_model.sv", "rtl/rawhide_ctrl.sv"]
+MODEL = ["model/rawhide_model.sv", "rtl/rawhide_ctrl.sv", "rtl/rawhide_march.sv", "rtl/rawhide_ctrl_bist.sv"]
 SWEEP_SUPPLIES = tuple(round(0.70 + 0.02 * step, 2) for step in range(32))
 
 

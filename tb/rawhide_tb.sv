@@ -37,26 +37,31 @@ module rawhide_tb;
     logic [15:0] q;
     real         vdd   = VDD_RUN;
 
+    // Self-test off
     rawhide_model dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .ret   (ret),
-        .rd    (rd),
-        .wr    (wr),
-        .a     (a),
-        .d     (d),
-        .q     (q),
-        .vdd   (vdd)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .ret       (ret),
+        .rd        (rd),
+        .wr        (wr),
+        .a         (a),
+        .d         (d),
+        .bist_en   (1'b0),
+        .q         (q),
+        .bist_done (),
+        .bist_fail (),
+        .bist_addr (),
+        .vdd       (vdd)
     );
 
-    wire        pch   = dut.controller.pch;
-    wire        wle   = dut.controller.wle;
-    wire        wwle  = dut.controller.wwle;
-    wire        wde   = dut.controller.wde;
-    wire        sne   = dut.controller.sne;
-    wire [3:0]  a_q   = dut.controller.a_q;
-    wire [15:0] d_q   = dut.controller.d_q;
-    wire        ready = dut.controller.ready;
+    wire        pch   = dut.control.controller.pch;
+    wire        wle   = dut.control.controller.wle;
+    wire        wwle  = dut.control.controller.wwle;
+    wire        wde   = dut.control.controller.wde;
+    wire        sne   = dut.control.controller.sne;
+    wire [3:0]  a_q   = dut.control.controller.a_q;
+    wire [15:0] d_q   = dut.control.controller.d_q;
+    wire        ready = dut.control.controller.ready;
 
     // ------------------------------------------------------------------------
     // Results

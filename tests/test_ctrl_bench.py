@@ -62,3 +62,25 @@ def test_missing_figure_fails(tmp_path):
     result = run_bench(tmp_path, model=empty, tb=CASES / "ctrl_bench_silent_tb.sv", params=empty)
     assert result.returncode != 0
     assert "unknown_outputs" in result.stderr
+
+
+def test_missing_engine_source_fails(tmp_path):
+    result = run_bench(tmp_path, march=tmp_path / "absent.sv")
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+# Planted controller slips, through the self-test wrapper
+@pytest.mark.parametrize("fault, figure", [
+    ("write_enable_ungated", "failures"),
+    ("address_register_not_cleared", "unknown_outputs"),
+])
+def test_controller_fault_caught(tmp_path, fault, figure):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    (copy / "rtl" / "rawhide_ctrl.sv").write_text((ROOT / "rtl" / "rawhide_ctrl.sv").read_text())
+    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
+                   check=True, stdin=subprocess.DEVNULL)
+    result = run_bench(tmp_path, rtl=copy / "rtl" / "rawhide_ctrl.sv")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)[figure] > 0

@@ -11,9 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PARAMETERS = CASES / "model_test.params"
-SOURCES = [CASES / "model_test_tb.sv", ROOT / "model/rawhide_model.sv", ROOT / "rtl/rawhide_ctrl.sv"]
+CONTROL = [ROOT / "rtl/rawhide_ctrl.sv", ROOT / "rtl/rawhide_march.sv", ROOT / "rtl/rawhide_ctrl_bist.sv"]
+SOURCES = [CASES / "model_test_tb.sv", ROOT / "model/rawhide_model.sv", *CONTROL]
 BOUNDARY_PARAMETERS = CASES / "model_boundary.params"
-BOUNDARY_SOURCES = [CASES / "model_boundary_tb.sv", ROOT / "model/rawhide_model.sv", ROOT / "rtl/rawhide_ctrl.sv"]
+BOUNDARY_SOURCES = [CASES / "model_boundary_tb.sv", ROOT / "model/rawhide_model.sv", *CONTROL]
 BRIDGE_NS = 0.1
 
 # Parameters of tests/cases/model_test.params: (delay at 1.2 V, vt, alpha) of each stage
@@ -109,7 +110,7 @@ def test_boundary_bench_fails_on_a_write_kept_below_its_boundary(tmp_path):
     kept = model.replace("(vdd < hold_fail_v || vdd < write_fail_v)", "(vdd < hold_fail_v)")
     assert kept != model
     (tmp_path / "rawhide_model.sv").write_text(kept)
-    sources = [CASES / "model_boundary_tb.sv", tmp_path / "rawhide_model.sv", ROOT / "rtl/rawhide_ctrl.sv"]
+    sources = [CASES / "model_boundary_tb.sv", tmp_path / "rawhide_model.sv", *CONTROL]
     result = subprocess.run(["vvp", "-n", str(compile_bench(tmp_path, sources)),
                              f"+model_params={BOUNDARY_PARAMETERS}"], capture_output=True, text=True, timeout=60)
     assert result.returncode != 0

@@ -8,13 +8,15 @@ scratchpad and retention RAM of a microcontroller that lowers its core supply in
 
 ## 1 Block diagram
 
-The macro is a cycle controller in SystemVerilog, cosimulated in ngspice through d_cosim and Verilator, and a
-transistor core (rawhide_core). One row is one word, so there is no column multiplexer. The blocks in brackets
+The macro is a cycle controller in SystemVerilog with a March C- self-test engine in front of it, cosimulated
+in ngspice through d_cosim and Verilator, and a transistor core (rawhide_core). One row is one word, so there is no column multiplexer. The blocks in brackets
 are drawn, and every macro bench simulates them from their extracted layouts. The others are SPICE schematics
-(the control blocks) or logic (the controller).
+(the control blocks) or logic (the engine and the controller).
 
 ```
- CLK RST_N RET RD WR A[3:0] D[15:0]
+ CLK RST_N RET RD WR A[3:0] D[15:0] BIST_EN           BIST_DONE BIST_FAIL BIST_ADDR[3:0]
+   |                                                    ^
+ rawhide_march (March C- engine, SystemVerilog) -------+  <-- Q[15:0]
    |
  rawhide_ctrl (SystemVerilog, d_cosim, kit buffers) --PCH WLE WWLE WDE SNE A D-->
    |
@@ -46,6 +48,10 @@ The macro has the ports in the table below. Inputs are sampled on the rising edg
 | A[3:0] | in | rising edge | word address |
 | D[15:0] | in | rising edge | write data |
 | Q[15:0] | out | | read data, held by the SR latches until the next read |
+| BIST_EN | in | rising edge | self-test: while high, the March C- engine drives RD, WR, A and D in place of the pins |
+| BIST_DONE | out | | high from the edge that compares the last read of a test until the second rising edge after BIST_EN falls |
+| BIST_FAIL | out | | set at the first read that differs from its expected word; cleared when a test starts and while ready is low |
+| BIST_ADDR[3:0] | out | | address of the first failing read; cleared as BIST_FAIL |
 | VDD, VSS | supply | | 0.9 V to 1.32 V in operation, 0.7 V in retention |
 
 What the macro does at a rising edge of CLK is given in the table below, where ready is the controller's state
@@ -73,6 +79,31 @@ time relative to CLK.
 RST_N should stay high in retention. A reset clears the RET synchroniser, so precharge comes back on while RET
 is still high. The data is kept, but the array then leaks with its bitlines precharged, which the leakage
 figure does not cover.
+
+### Self-test
+
+A March C- engine (rtl/rawhide_march.sv) sits in front of the controller. BIST_EN is sampled at each rising
+edge, and while the sampled value is high the engine's read and write strobes, address and data replace those
+of the pins. The engine runs the six elements in the table below, ten operations a word, so a test of the 16
+words takes 160 accepted cycles. It steps only at the edges where the controller accepts an access (ready high
+and ret_sync low, the two conditions of the operation table), and it compares Q with the expected word at the
+rising edge after each read.
+
+| element | order | operations |
+|---|---|---|
+| 1 | up | write 0 |
+| 2 | up | read 0, write 1 |
+| 3 | up | read 1, write 0 |
+| 4 | down | read 0, write 1 |
+| 5 | down | read 1, write 0 |
+| 6 | up | read 0 |
+
+With the controller ready and RET low, the first operation is accepted at the edge after the one that samples
+BIST_EN high, and BIST_DONE rises at the 161st rising edge after that sampling edge (4.03 us at 40 MHz), with
+BIST_FAIL and BIST_ADDR final at the same edge. A test waits while RET is high, so BIST_EN may be raised in
+retention or held across a retention exit. RET raised during a test, a reset, or BIST_EN falling ends the
+test with BIST_DONE low, and each access that the controller accepted still runs its whole high phase. With
+BIST_EN still high the test starts again from its first write once the controller accepts again.
 
 ## 3 Results
 
@@ -151,7 +182,10 @@ same CI run.
 | controller setup / hold slack, slow and fast Liberty, 5 % derate | worst | 6.02 / 0.15 ns | at least 0 | routed (design notes 7.1) |
 | controller CLK to slowest enable, synthesized netlist as kit cells | tt / ss / ff / sf / fs | 0.62 / 1.82 / 0.44 / 1.29 / 1.24 ns | none | schematic (design notes 7.2) |
 | controller read start against tables/controller_delay.csv | every macro bench point | 0 ns short | 0 (project) | schematic (design notes 7.3) |
-| planted slips caught: sense enable from RWL_LOW / write enable not gated by ready / address register not cleared | | model_access / ctrl_bench / ctrl_reset | caught | fault runs (design notes 6 and 8.5) |
+| self-test bench: failures / unknown outputs / planted array defects missed | Icarus, a good array, the mode changes and five array defects | 0 / 0 / 0 (5 of 5 caught at their addresses) | 0 / 0 / 0 (project) | RTL and model (design notes 9.1) |
+| controller with the self-test, stock OpenROAD flow: route violations | | 0 | 0 (project) | routed (design notes 9.2) |
+| controller with the self-test, setup / hold slack, slow and fast Liberty, 5 % derate | worst | 6.12 / 0.12 ns | at least 0 (project) | routed (design notes 9.2) |
+| planted slips caught: sense enable from RWL_LOW / write enable not gated by ready / address register not cleared / self-test compare skipped in its last element | | model_access / ctrl_bench / ctrl_reset / march_bench | caught | fault runs (design notes 6, 8.5 and 9.1) |
 
 The drawn blocks' own rows are given in the table below, each on the block alone from its own configuration
 (extracted, CI run of de31b1f).
@@ -197,6 +231,9 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores of an idle machine |
 | `make ctrl-bench` | the controller's self-checking testbench around the model, in Icarus | 1 s |
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, with slack at slow and fast | 70 s |
+| `make march-bench` | the March C- self-test around the model, on a good array and on each planted array defect, in Icarus | 2 s |
+| `make march-flow` | the controller with the self-test engine through the stock OpenROAD flow | 2 min |
+| `make march-run` | the whole March C- by the engine and controller on the transistor macro at ss, 0.9 V, -40 C, outside CI | about 100 min, one core |
 | `make ctrl-delay CORNER=corner` | CLK to each enable of the synthesized controller as kit-cell transistors | 2 min |
 | `make controller-table` | remakes tables/controller_delay.csv from nine ctrl_delay runs | 11 min on 2 cores |
 | `make -j2 model-params` | characterizes the model at every corner into build/model/, and copies tt to model/rawhide_tt.params | 6 min on 2 cores |
@@ -208,7 +245,7 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 
 `make check` runs the Python tests and then `signoff run signoff/rawhide.toml` (the macro, with the drawn array,
 row decoder and column blocks simulated from their extracted layouts, the model check, the controller's bench,
-flow and delay). Beside it, in the background, it runs `signoff run signoff/rawhide_array.toml` (DRC, LVS,
+flow and delay, and the self-test's bench and flow). Beside it, in the background, it runs `signoff run signoff/rawhide_array.toml` (DRC, LVS,
 extraction and the leakage row of the drawn array), `signoff run signoff/rawhide_schematic.toml` (the schematic
 array against the same leakage limit, with the planted pull-up bulk slip) and, one after another, the four
 configurations of the drawn periphery, signoff/rawhide_write_driver.toml, rawhide_sense_amp.toml,
@@ -244,10 +281,10 @@ The table below lists the folders.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; sram_array.sp, rawhide_core.sp and the column strips (NAME_strip.sp) are typed out by scripts/gen_netlists.py |
 | layout/ | one gdstk script a drawn block (sram_array.py, row_decoder.py, write_driver.py, sense_amp.py, sr_latch.py), their shared layer table layers.py, and core_view.py, which places them for the picture |
-| rtl/ | the controller and its d_cosim wrapper |
-| tb/ | the controller's self-checking testbench around the model, run in Icarus |
+| rtl/ | the controller, the March C- engine, the two joined, and their d_cosim wrappers |
+| tb/ | the self-checking testbenches of the controller and of the self-test around the model, run in Icarus |
 | model/ | the real-number SystemVerilog model of the macro and its characterized parameters at tt (generated) |
-| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
+| flow/ | the configurations and constraints of the controller, alone and with the engine, for the stock OpenROAD flow |
 | benches/ | the ngspice decks that the rows name; benches/blocks/ holds block benches used while sizing |
 | scripts/ | the kit tables, netlist and stimulus generators and the measurements |
 | tables/ | gm/ID, on and off current and inverter delay tables from kit sweeps, and the controller's read start at every macro bench point (generated) |
