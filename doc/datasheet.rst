@@ -349,7 +349,8 @@ timer, precharge driver and write-enable driver) and the controller; "schematic"
 cells/ alone; "model" is the real-number SystemVerilog model of section 6.5; "layout" is the drawn blocks
 themselves. CI is ``.ci/run`` on a fresh clone with an empty
 HOME, which runs ``make check``; the figures of this datasheet are from its run on commit de31b1f unless a
-section names another run. Each access time is CLK to Q of the macro plus the controller's read start at the
+section names another run. The CI run of 5d9508f, whose pattern bench uses a looser truncation tolerance, gave
+the same pass and fail results and access times up to 1.1 % longer (6.62 ns at ss, README section 3). Each access time is CLK to Q of the macro plus the controller's read start at the
 same point (section 6.6), or 0.5 ns where that is larger. Statistical figures are the mean less 4 sigma of 100
 fixed-seed mismatch samples. No figure depends on a trim, because the macro has none (section 9).
 
@@ -715,7 +716,10 @@ the difference of the two.
 The engine is checked around the model in Icarus on a good array and on five planted array defects (stuck-at
 0, stuck-at 1, a cell that cannot go from 0 to 1, two words that alias in the decoder, and a write to one word
 that inverts a bit of its neighbour). Each defect is reported with its own address, and the same bench and
-defects serve a 64-word array (design notes 9.1).
+defects serve a 64-word array (design notes 9.1). On the transistor macro at ss, 0.9 V and -40 C, with the
+array and drawn periphery extracted, the engine and controller ran the whole test to BIST_DONE at edge 161 with
+BIST_FAIL low, and every one of the 1,280 bits read matched its expected value (``make march-run`` on commit
+5d9508f, outside CI, design notes 9.3).
 
 6.8 Project figures
 -------------------

@@ -1334,6 +1334,62 @@ word line 4.92 % of VDD (5.07 %). Every figure stays on the same side of its lim
 few percent.
 
 
+2.8 CI with the self-test and the looser truncation tolerance
+-------------------------------------------------------------
+
+CI on a fresh clone of 5d9508f (empty HOME, started with the self-test's transistor run of section 9.3 still
+on one core for its first 18 minutes, then otherwise idle) ended in SIGNOFF PASS for all seven configurations,
+with 57 of 57 spec items, 18 goals and 4 faults in signoff/rawhide.toml. It took 6,881 s of wall time inside
+``.ci/run`` (1:55:04 with the install, by ``/usr/bin/time``), 50,356 s of user CPU (839 CPU-minutes) and 307 s
+of system time. The spec took 6,410 s and the fault reruns 357 s. The CPU of its macro benches is given in the
+table below against the CI run of de31b1f (ngspice's analysis time; the sense-margin bench as the sum of its
+samples' elapsed time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - de31b1f
+     - 5d9508f
+     - circuit or deck changed
+   * - pattern, each of the eight runs
+     - 56.0 to 64.4 CPU-min
+     - 61.7 to 71.5 CPU-min
+     - xtrtol 2
+   * - pattern, all eight
+     - 482 CPU-min
+     - 534 CPU-min
+     - xtrtol 2
+   * - sequences, ss / ff
+     - 24.9 / 24.2 CPU-min
+     - 35.2 / 34.4 CPU-min
+     - no
+   * - supply_current, tt
+     - 11.8 CPU-min
+     - 13.8 CPU-min
+     - no
+   * - read_timing, ss at -40 C / 85 C
+     - 6.0 / 4.9 CPU-min
+     - 7.2 / 6.5 CPU-min
+     - no
+   * - sense_margin, ss / sf / fs, 100 samples
+     - 25.9 / 22.7 / 24.1 CPU-min
+     - 36.5 / 42.5 / 38.6 CPU-min
+     - no
+
+The benches whose decks did not change took 17 to 87 % more CPU than in the run of de31b1f, and the whole CI
+22 % more CPU, so the machine ran each simulation markedly slower than in the earlier sessions, most of all
+for the short runs at the end, when all eight cores were busy. The pattern runs took 11 % more, so against
+the unchanged benches the looser tolerance saved CPU as the cut of section 2.7 said (16 % fewer iterations),
+but no run here measures the saving on the full bench on one machine state. The new benches are small: the
+self-test bench around the model takes about 1 CPU-second for its six Icarus runs, the march_flow bench 144 s
+of CPU (117 s of wall time), and the planted engine slip's rerun of the bench a few seconds.
+
+CI is therefore 25 minutes over its 90-minute target and 5 minutes inside the 120-minute landing limit on this
+machine. The target stays in signoff/pending (bench_cost) with these figures. The pattern bench is 67 % of the
+CPU, and its cost is set by the truncation-error steps of a whole-core PSP evaluation (section 2.1), which a
+looser tolerance trades against accuracy at about 1 % of access time for 16 % of CPU.
+
 3 Drawn layout
 ==============
 
@@ -2663,3 +2719,38 @@ controller's enables and not ready and open_cycle, which drive the engine in the
 from CLK to an enable in an access, because ready is steady while the controller runs and open_cycle feeds only
 the registers that the next edge loads.
 
+9.3 Transistor run
+------------------
+
+The engine and the controller drive the transistor macro through the whole March C- at ss, 0.9 V and -40 C in
+the ``march`` bench (``make march-run``, outside CI). rtl/rawhide_ctrl_bist.sv is cosimulated through d_cosim as
+the controller is in the pattern bench, with the same bridges, 100 ohm output resistors and kit buffers, and
+the BIST outputs leave it the same way, each loaded by a kit buffer. The macro's Q nodes come back into the
+engine through an input bridge at half the supply. The core is that of the pattern bench, with the array and
+the drawn periphery extracted and the control blocks as schematics. The pins are driven through 50 ohm with
+100 ps edges, RD, WR, A and D are held low, and BIST_EN rises after the reset. The deck keeps the pattern
+bench's gear integration at trtol 1, as the pattern bench had it when the run was made. scripts/march_check.py
+reads the BIST outputs at the end of the run and each read's Q at the edge where the engine compares it.
+
+The run of ``make march-run`` on the sources of commit 5d9508f (started at 04:46 and ended at 06:51, beside
+helper runs and five pattern runs for most of its time) gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - result
+   * - BIST_DONE at the end
+     - high, at rising edge 161 after the edge that sampled BIST_EN
+   * - BIST_FAIL / BIST_ADDR
+     - low / 0
+   * - Q against the expected word at each of the 80 reads
+     - 0 bit errors of 1,280 compared
+   * - time points, accepted / rejected
+     - 37,370 / 10,825 (178,820 iterations)
+   * - CPU
+     - 117.6 minutes of ngspice analysis time, 2 h 5 min of wall time
+
+The test therefore passes on the transistor macro at its slowest corner, with BIST_DONE at the same edge as
+around the model. The plan estimated some 75 CPU-minutes. The run took 117.6, about 43 s a cycle, against 35 s
+a cycle in its first cuts, which ran on a less loaded machine.

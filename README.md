@@ -107,12 +107,11 @@ BIST_EN still high the test starts again from its first write once the controlle
 
 ## 3 Results
 
-The figures below are from `.ci/run` of 2026-12-26 on a fresh clone of commit de31b1f with an empty HOME, which
+The figures below are from `.ci/run` of 2026-12-27 on a fresh clone of commit 5d9508f with an empty HOME, which
 runs `make check`: `signoff run` on signoff/rawhide.toml, with the array's, the schematic's and the four drawn
-blocks' configurations beside it (5,663 s of wall time). That run failed two items, both mended in the commit
-after it: one sense-margin sample at sf stopped in its offset search, so the sense-margin and offset figures are
-from the CI run of 0323962 with the mended bench, and the controller's read start at tt and 0.9 V exceeded its table by 0.1 ps (design notes 1.45
-and 1.46). In the source column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows,
+blocks' configurations beside it. Every configuration ended in SIGNOFF PASS. The pattern bench of that commit
+runs at a truncation tolerance of 2, which puts every Q edge up to about 0.1 ns later than a tight reference and
+so lengthens the access figures by up to 2 % (design notes 2.7). In the source column, "extracted" means the drawn 16 x 16 array with its replica and precharge rows,
 the drawn row decoder and the drawn write drivers, sense amplifiers and output latches, each simulated from its
 extracted layout (capacitance only), beside the schematic control blocks and the cosimulated controller;
 "schematic" means the SPICE netlists of cells/ alone; "model" means the real-number model; "routed" means the
@@ -130,16 +129,16 @@ The main function, the pattern test, is given in the table below.
 |---|---|---|---|---|
 | bit errors, 768 bits read and 16 re-read after an idle cycle | every corner, and tt and ff at 0.9 V | 0 | 0 | extracted |
 | bit errors (stretch) | tt, 0.8 V | 0 | 0 | extracted |
-| read access, CLK to Q plus the controller's read start | tt / ff | 2.26 / 1.77 ns | none | extracted |
-| read access | ss / sf / fs, 0.9 V | 6.59 / 4.72 / 4.40 ns | 8 ns | extracted |
-| read access | tt / ff, 0.9 V | 4.49 / 3.25 ns | 8 ns | extracted |
-| read access (stretch) | tt, 0.8 V | 6.52 ns | none | extracted |
-| earliest Q change after CLK (output hold), controller delay left out | ff / tt / fs / sf / ss | 1.18 / 1.61 / 3.17 / 3.37 / 4.71 ns | none | extracted |
+| read access, CLK to Q plus the controller's read start | tt / ff | 2.27 / 1.78 ns | none | extracted |
+| read access | ss / sf / fs, 0.9 V | 6.62 / 4.75 / 4.42 ns | 8 ns | extracted |
+| read access | tt / ff, 0.9 V | 4.52 / 3.28 ns | 8 ns | extracted |
+| read access (stretch) | tt, 0.8 V | 6.59 ns | none | extracted |
+| earliest Q change after CLK (output hold), controller delay left out | ff / tt / fs / sf / ss | 1.19 / 1.61 / 3.18 / 3.38 / 4.74 ns | none | extracted |
 | smallest gap, far-end WWL below 10 % to precharge on | worst, ff | 0.66 ns | at least 0.1 ns (project) | extracted |
-| smallest gap between precharge and write drive, both edges of every write | worst, ff | 0.20 ns | at least 0.1 ns (project) | extracted |
-| highest WL or WWL of a row not accessed | worst, ff | 5.07 % of VDD | at most 10 % (project) | extracted |
+| smallest gap between precharge and write drive, both edges of every write | worst, ff | 0.19 ns | at least 0.1 ns (project) | extracted |
+| highest WL or WWL of a row not accessed | worst, ff | 4.92 % of VDD | at most 10 % (project) | extracted |
 | expected Q transitions that never came | every run | 0 | 0 (project) | extracted |
-| largest dip of a kept Q bit | worst, ff | 3.73 mV | none | extracted |
+| largest dip of a kept Q bit | worst, ff | 3.50 mV | none | extracted |
 
 The project's own macro and column benches, which cover findings of the design review, are given in the table
 below.
@@ -150,9 +149,9 @@ below.
 | read access of the first read after retention | ss / ff | 6.57 / 1.74 ns | 8 ns | extracted |
 | smallest precharge gap / highest unselected WL or WWL, retention included | worst, ff | 0.66 ns / 5.06 % of VDD | at least 0.1 ns / at most 10 % | extracted |
 | read access, one write and two reads | ss, 0.9 V, -40 C / 85 C | 6.56 / 5.84 ns | 8 ns | extracted |
-| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 254 / 250 / 437 mV | 50 mV | column with the extracted write driver, sense amplifier and latch, schematic cells and control, extracted wire loads, CI run of 0323962 |
+| bitline split at SAE less the sense amplifier offset, mean less 4 sigma | ss / sf / fs | 254 / 250 / 437 mV | 50 mV | column with the extracted write driver, sense amplifier and latch, schematic cells and control, extracted wire loads |
 | read of the opposite value just written, every sample | ss / sf / fs | 0 errors | 0 | as above |
-| sense amplifier input offset, sigma | ss / sf / fs | 14.2 / 13.8 / 12.8 mV | none | extracted sense amplifier, CI run of 0323962 |
+| sense amplifier input offset, sigma | ss / sf / fs | 14.2 / 13.8 / 12.8 mV | none | extracted sense amplifier |
 
 The other rows of the specification are given in the table below.
 
@@ -173,9 +172,9 @@ same CI run.
 
 | figure | condition | result | limit | source |
 |---|---|---|---|---|
-| model access against transistors, read timing sequence | tt | 0.60 % (model 1.998 ns, transistors 2.010 ns) | 15 % | model against extracted (design notes 8.3) |
-| model access (stretch) | ss, 0.9 V | 5.85 ns | 8 ns | model (design notes 8.3) |
-| model failure supplies, read / hold / write, mean less 4 sigma of 100 samples reaching zero | tt / ss | 0.21 / 0.15 / 0.28 V and 0.22 / 0.17 / 0.47 V | none | model parameters from the schematic cell (design notes 8.2) |
+| model access against transistors, read timing sequence | tt | 0.04 % (model 2.243 ns, transistors 2.242 ns) | 15 % | model against extracted (design notes 8.3) |
+| model access (stretch) | ss, 0.9 V | 6.59 ns | 8 ns | model (design notes 8.3) |
+| model failure supplies, read / hold / write, mean less 4 sigma of 100 samples reaching zero | tt / ss | 0.21 / 0.15 / 0.28 V and 0.22 / 0.17 / 0.47 V | none | model parameters from the schematic cell, read path from the extracted core (design notes 8.2) |
 | controller input setup / hold at 0.9 V, worst input | ss | 1.19 / -0.17 ns | none | synthesized controller as kit-cell transistors, outside CI (design notes 7.4) |
 | controller bench: failures / unknown outputs after reset | Icarus, seed 1597, 4,000 random cycles and the review's cases | 0 / 0 | 0 / 0 | RTL and model (design notes 6) |
 | controller, stock OpenROAD flow: route violations | | 0 | 0 | routed (design notes 7.1) |
@@ -185,10 +184,11 @@ same CI run.
 | self-test bench: failures / unknown outputs / planted array defects missed | Icarus, a good array, the mode changes and five array defects | 0 / 0 / 0 (5 of 5 caught at their addresses) | 0 / 0 / 0 (project) | RTL and model (design notes 9.1) |
 | controller with the self-test, stock OpenROAD flow: route violations | | 0 | 0 (project) | routed (design notes 9.2) |
 | controller with the self-test, setup / hold slack, slow and fast Liberty, 5 % derate | worst | 6.12 / 0.12 ns | at least 0 (project) | routed (design notes 9.2) |
+| whole March C- by the engine on the transistor macro: BIST_DONE / BIST_FAIL / Q bit errors | ss, 0.9 V, -40 C | high at edge 161 / low / 0 of 1,280 | none | extracted array and drawn periphery, `make march-run` on commit 5d9508f, outside CI (design notes 9.3) |
 | planted slips caught: sense enable from RWL_LOW / write enable not gated by ready / address register not cleared / self-test compare skipped in its last element | | model_access / ctrl_bench / ctrl_reset / march_bench | caught | fault runs (design notes 6, 8.5 and 9.1) |
 
 The drawn blocks' own rows are given in the table below, each on the block alone from its own configuration
-(extracted, CI run of de31b1f).
+(extracted, CI runs of de31b1f and 5d9508f, which gave the same figures).
 
 | figure | tt / ss / ff | limit | configuration |
 |---|---|---|---|
@@ -198,19 +198,18 @@ The drawn blocks' own rows are given in the table below, each on the block alone
 | output latch, sense-amplifier output to Q (stretch) | 0.338 / 1.132 / 0.246 ns | 0.4 ns, missed at ss | signoff/rawhide_sr_latch.toml |
 | row decoder, WLE or WWLE to WL15 or WWL15 at 90 % of VDD | 0.619 / 1.919 / 0.438 ns | 2.0 ns | signoff/rawhide_row_decoder.toml |
 
-In the CI run of 0323962, every configuration ended in SIGNOFF PASS, but `.ci/run` exited 2, because `make
-check` compared each configuration's whole last line with "SIGNOFF PASS". The comparison now takes the line's
-start, which was checked on that run's seven logs and not by a further CI run (design notes 1.47). The
+In the CI run of 5d9508f every configuration ended in SIGNOFF PASS and `.ci/run` exited 0. The
 configurations are signoff/rawhide.toml (every row of the
-specification and of the project, the goals and three planted faults), signoff/rawhide_array.toml (DRC, LVS,
+specification and of the project, the goals and four planted faults), signoff/rawhide_array.toml (DRC, LVS,
 extraction, the extracted leakage row and the planted layout slip, caught by LVS),
 signoff/rawhide_schematic.toml (the schematic leakage row and the planted pull-up bulk slip, caught by the
 leakage row) and the four configurations of the drawn periphery (DRC and LVS of each block and of its strip,
-extraction and the block's row). That run took 93.5 minutes, over the 90-minute target, because the
-extracted periphery made every macro run 10 to 24 % slower (design notes 2.6). signoff/pending lists the
+extraction and the block's row). That run took 115 minutes and 839 CPU-minutes, over the 90-minute target and inside the 120-minute landing
+limit, on a machine that ran the unchanged benches 17 to 87 % slower than in the run of de31b1f (94.4 minutes,
+design notes 2.8). signoff/pending lists the
 project's own targets that are not met: the block budget of the sense amplifier and latch at slow and cold,
 the run time of the pattern bench, of the sense-margin bench and of the whole CI (design notes, sections 1.13,
-2.1 to 2.4 and 2.6), each with its recorded attempts, and the decoder of the column bench, which is a cut of
+2.1 to 2.8), each with its recorded attempts, and the decoder of the column bench, which is a cut of
 the schematic decoder with the drawn lines' extracted wire (design notes 2.6). It also lists the own-script
 measurement of two kit rules, declined because signoff's drc runs the kit's deck with both (design review
 R23), and the far end of RWWL, which is labelled as the same port and not as a pin of its own (design notes
@@ -226,7 +225,7 @@ ones, with the time that each took on this machine (8 cores; one ngspice thread 
 |---|---|---|
 | `make test` | the Python tests of the measurements, generators and scripts | 15 s |
 | `make pattern` | the pattern test of the whole macro at typical (1.2 V, 27 C, 40 MHz) | 40 to 50 min, one core |
-| `make check` | the Python tests, then the whole sign-off: signoff/rawhide.toml, with the array's, the schematic's and the four periphery blocks' configurations beside it | 93 to 95 min on 8 cores |
+| `make check` | the Python tests, then the whole sign-off: signoff/rawhide.toml, with the array's, the schematic's and the four periphery blocks' configurations beside it | 94 to 115 min on 8 cores |
 | `make block BENCH=name CORNER=corner` | one block bench of benches/blocks/ at one corner, for the design notes | 1 s to 4 min |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI | about 15 min on 2 cores of an idle machine |
 | `make ctrl-bench` | the controller's self-checking testbench around the model, in Icarus | 1 s |
