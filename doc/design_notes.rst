@@ -1079,17 +1079,24 @@ CPU-minutes in the CI run of af04634).
      - longest run, idle machine
      - per-run limit
    * - pattern
-     - 57 min (ss, 3,400 s in the idle run of 96b38ca; 50.7 CPU-minutes at tt in the CI run of af04634)
-     - 120 min
+     - 72 min (ss, 71.9 minutes of wall time in the CI run of 5d9508f, section 2.8)
+     - 150 min
    * - sequences
-     - 24.5 CPU-minutes (ss, CI run of af04634)
-     - 60 min
+     - 35.5 min (ss, CI run of 5d9508f)
+     - 75 min
    * - model_check
-     - 7.2 min (tt, 10.3 CPU-minutes, with the characterization of section 8.2)
+     - 8.1 min (ss, CI run of 5d9508f, with the characterization of section 8.2)
      - 40 min
    * - characterize (outside CI)
-     - 8.0 CPU-minutes at ss (section 8.2)
+     - 12.7 CPU-minutes at ss (section 8.2)
      - 30 min
+   * - march (outside CI)
+     - 125 min (ss, section 9.3)
+     - 260 min
+
+The limits of pattern, sequences and march were raised from 120, 60 and 240 minutes after the CI run of
+5d9508f, in which the slower machine of section 2.8 brought the pattern and sequences runs to 1.7 times inside
+their limits. A limit only ends a run that has not finished, so no figure of a finished run depends on it.
 
 signoff starts runs in the order of the rows, the locked rows first and then the configuration's own. In the
 idle run the two sequences runs started after the 300 sense-margin samples and ran alone on two of the eight
